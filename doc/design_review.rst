@@ -1,0 +1,146 @@
+Design review
+=============
+
+This table follows every finding of the design review of the architecture, and every case of
+the second review of the plan, from the failing case to the test or run that covers it. A
+finding is *covered* when that test or run exists in this repository and passes or stands in
+``signoff/pending`` with its measured value, and *to come* when the part it guards is not built
+yet. A later change of the architecture gets its own rows here, in the same form.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 26 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - A first budget of 52 minutes on 8 cores does not fit 60 minutes on the 2-core CI machine
+       (characterisation alone is 64 core-minutes).
+     - high
+     - The budget is kept in core-minutes (100 at most); each cell is signed off by one
+       configuration; energy benches run once inside ``signoff run``; the SABL adder study runs
+       at tt only; faults point at their cheapest failing row.
+     - Wall and CPU time per stage in the CI log (``scripts/stage``); a recorded run under
+       ``taskset -c 0,1`` in ``runs/`` once the budget moves.
+     - covered for the stages built so far; the ``taskset`` record is to come with the benches
+   * - R2
+     - An unfiltered mutex at its balance point holds both grants near 0.5 V together, so a
+       "both above VDD/2" row passes the planted missing-filter fault.
+     - high
+     - Bound the highest min(G1, G2) at 0.1 VDD with the request offset bisected to the balance
+       point in every sample and corner, count runt grants, and point the fault at the nominal
+       row.
+     - The mutex spec rows and the ``mutex_no_filter`` fault.
+     - to come (pvr_mutex_1)
+   * - R3
+     - Discharge raises both outputs whatever happened in evaluate, so a gate that resolves late
+       or to the wrong rail still scores a flat energy and a short delay.
+     - high
+     - Every bench cycle checks, just before DISCHARGE rises, that the correct output is above
+       0.9 VDD and the other below 0.1 VDD; delay is timed only to the correct output inside
+       evaluate; the sizing loop rejects any candidate with an error.
+     - ``eval_errors`` in ``src/pivotrail/protocol.py`` with its tests, and the protocol run of
+       the AND gate at tt and ss (``runs/protocol-and2-schematic.md``); the energy bench's
+       ``eval_errors`` rows and the wrong-rail case in ``tests/cases/`` come with the energy
+       benches.
+     - covered at schematic level; the bench rows are to come
+   * - R4
+     - At a 20 ps step the .measure and numpy energies agree within 0.55 % while NED differs by
+       a factor of 1.8, so a 1 % agreement row is too loose.
+     - high
+     - ``route_mismatch_pct`` at most 0.1, a second row bounding the NED difference between the
+       routes at 0.05 points, a 2 ps maximum step and a recorded convergence run.
+     - Both spec rows and the convergence record in ``runs/``.
+     - to come (energy benches)
+   * - R5
+     - With the output inverter inside the C-element, leaving B out of the NMOS stack lets A
+       alone raise Y; the mutex filter sentence had the same reversal.
+     - high
+     - B stays in the storage node's NMOS stack and leaves its PMOS stack; G1's filter PMOS has
+       its source on n2 and its gate on n1.
+     - The logic check on pvr_acel2_1 and pvr_mutex_1, and the ``acel_inputs_swapped`` fault.
+     - to come (pvr_cel2_1, pvr_acel2_1, pvr_mutex_1)
+   * - R6
+     - With NED plus weighted delay and area as the score, a little less area buys more spread,
+       and a gain goal of 1 accepts a loop that returns its start.
+     - medium
+     - NED is the objective; delay and area are bounds (10 % and 20 % over the start); the gain
+       goal is at least 1.05.
+     - The CI rerun of the start and chosen points and the ``sizing_gain`` goal.
+     - to come (sizing loop)
+   * - R7
+     - With width and fingers free per device the AND gate has 38 parameters, and differential
+       evolution spends 570 evaluations before it evolves.
+     - medium
+     - Parameters per device role with per-rail trims (12 at most), fingers derived from width,
+       the start as x0 and popsize and maxiter derived from a count of 96.
+     - The loop's record, whose row count equals the stated count.
+     - to come (sizing loop)
+   * - R8
+     - ngspice here runs two OpenMP threads whatever OMP_NUM_THREADS says.
+     - medium
+     - Every deck the project writes sets ``num_threads`` to 1.
+     - ``tests/test_protocol.py`` checks the deck writer; the CI log gives CPU against wall
+       time per stage.
+     - covered for the protocol bench; every later deck writer gets the same test
+   * - R9
+     - The sign-off abutment check adds kit neighbours only on the kit's own sites, so no
+       pvr-to-kit junction would be laid.
+     - medium
+     - Both configurations name kit cells in ``library.abuts``.
+     - The abutment items of ``signoff run signoff/central.toml``: kit cells are stacked two
+       high in each 7.56 um row, upright and mirrored, beside our cells in both flips.
+     - covered for the central cells
+   * - R10
+     - A pin drawn on Metal2 counts no access point under a rule that looks only for Via1 inside
+       the pin's Metal1.
+     - medium
+     - A Metal2 pin counts its unblocked on-track Metal2 segments at least 0.42 um long.
+     - ``tests/test_access.py``: a Metal1 pin, a Metal2 pin, a pin 5 nm off its track and a
+       blocked landing.
+     - covered
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 22 12
+
+   * - Case
+     - Failing case
+     - Rule
+     - Test or run
+     - Status
+   * - S1
+     - Routed wiring loads the two rails unequally (5 fF against 40 fF). The short-circuit
+       charge of the inverter switched in evaluate and of the one switched in discharge then
+       differ by data, and no row bounds the spread in that case; the sizing loop is free to
+       pick a slow discharge device.
+     - The TDPL spread rows also hold with unequal output loads in both directions, covering the
+       rail mismatch extracted from the routed slice, and the sizing objective includes them.
+     - Unequal-load bench rows and sizing objective.
+     - to come (energy benches), listed in ``signoff/pending``
+   * - S2
+     - At a handover (R1 released while R2 waits) with a heavy load on G1 and a light one on G2,
+       G2 can rise before G1 has fallen, and the exclusion rows only bisect near-simultaneous
+       requests.
+     - Each latch side is held until the other grant is low, and ``both_max_v`` also covers
+       handovers in both directions with unequal grant loads.
+     - Mutex handover rows.
+     - to come (pvr_mutex_1), listed in ``signoff/pending``
+   * - S3
+     - The unselected dynamic node sags while the always-on device joins the DPDN tops, and its
+       output inverter can pulse the false rail early in evaluate; a downstream gate in evaluate
+       sees the pulse. A check that samples only the end of evaluate misses it.
+     - ``eval_errors`` also counts a cycle whose false rail exceeds 0.1 VDD at any time from
+       EVAL rising to DISCHARGE rising, with late, skewed and slow input edges as well.
+     - The protocol bench and, later, the energy benches.
+     - see ``runs/protocol-and2-schematic.md``

@@ -1,0 +1,72 @@
+"""The `pivotrail` command."""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import generator, template
+
+ROOT = generator.ROOT
+BUILD = ROOT / "build"
+
+
+def cell_names():
+    return sorted(path.parent.name for path in generator.CELLS.glob("*/layout.py"))
+
+
+def build(names, kit, cells=generator.CELLS, out=BUILD):
+    from . import gds, lef
+
+    (out / "lef").mkdir(parents=True, exist_ok=True)
+    (out / "lef" / f"{template.SITE}.lef").write_text(template.site_lef())
+    for name in names:
+        start = time.time()
+        layout = generator.build(name, kit, cells)
+        path = gds.write(layout, out / "gds" / f"{name}.gds")
+        lef.write(path, name, cells / name / f"{name}.v", out / "lef" / f"{name}.lef")
+        print(f"{name}: {layout.width / 1000:g} x {layout.height / 1000:g} um, "
+              f"{len(layout.shapes)} shapes, {time.time() - start:.1f} s")
+
+
+def draw_template(sites, png):
+    from . import gds, picture
+    from .geometry import Layout
+
+    layout = Layout("pvr_template", sites * template.SITE_WIDTH, template.HEIGHT)
+    template.draw(layout)
+    path = gds.write(layout, BUILD / "gds" / "pvr_template.gds")
+    picture.render(path, "pvr_template", png)
+    print(f"wrote {path.relative_to(ROOT)} and {Path(png).relative_to(ROOT)}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="pivotrail")
+    commands = parser.add_subparsers(dest="command", required=True)
+    making = commands.add_parser("build", help="GDS and LEF of the cells")
+    making.add_argument("cells", nargs="*", help="default: every cell with a layout generator")
+    making.add_argument("--kit", default="ihp-sg13g2")
+    empty = commands.add_parser("template", help="GDS and PNG of an empty template cell")
+    empty.add_argument("--sites", type=int, default=4)
+    empty.add_argument("--png", default="doc/template.png")
+    counting = commands.add_parser("access", help="count pin access points in GDS files")
+    counting.add_argument("rest", nargs=argparse.REMAINDER)
+    protocol = commands.add_parser("protocol", help="run the protocol bench on a netlist")
+    protocol.add_argument("rest", nargs=argparse.REMAINDER)
+    arguments = parser.parse_args(argv)
+
+    if arguments.command == "build":
+        build(arguments.cells or cell_names(), arguments.kit)
+    elif arguments.command == "template":
+        draw_template(arguments.sites, ROOT / arguments.png)
+    elif arguments.command == "access":
+        from . import access
+        return access.main(arguments.rest, prog="pivotrail access")
+    elif arguments.command == "protocol":
+        from . import protocol as bench
+        return bench.main(arguments.rest, prog="pivotrail protocol")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

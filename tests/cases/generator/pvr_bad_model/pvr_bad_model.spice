@@ -1,0 +1,5 @@
+* a device of a model we do not draw, for a generator test
+.subckt pvr_bad_model A Y VDD VSS
+XMN Y A VSS VSS sg13_hv_nmos w=0.50u l=0.13u ng=1
+XMP Y A VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+.ends pvr_bad_model

@@ -1,0 +1,5 @@
+* a device with no model for a generator test
+.subckt pvr_bad_nomodel A Y VDD VSS
+XMN Y A VSS VSS w=0.50u l=0.13u ng=1
+XMP Y A VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+.ends pvr_bad_nomodel

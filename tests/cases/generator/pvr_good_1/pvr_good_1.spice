@@ -1,0 +1,5 @@
+* a plain inverter for generator tests
+.subckt pvr_good_1 A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1
+XMP Y A VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+.ends pvr_good_1

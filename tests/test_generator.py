@@ -1,0 +1,44 @@
+from pathlib import Path
+
+import pytest
+
+from pivotrail import cli, generator, schematic
+
+CASES = Path(__file__).parent / "cases" / "generator"
+
+
+@pytest.mark.parametrize("name, device, says", [
+    ("pvr_bad_grid", "MN", "off the 10 nm grid"),
+    ("pvr_bad_small", "MN", "below 150 nm"),
+    ("pvr_bad_nomodel", "MN", "expected drain gate source bulk model"),
+    ("pvr_bad_model", "MN", "sg13_hv_nmos"),
+])
+def test_bad_device_is_refused_and_no_gds_written(tmp_path, name, device, says):
+    with pytest.raises(schematic.SchematicError) as error:
+        cli.build([name], "ihp-sg13g2", cells=CASES, out=tmp_path)
+    assert device in str(error.value) and says in str(error.value)
+    assert not (tmp_path / "gds" / f"{name}.gds").exists()
+    assert not (tmp_path / "lef" / f"{name}.lef").exists()
+
+
+def test_width_just_at_the_minimum_is_read(tmp_path):
+    netlist = tmp_path / "pvr_edge.spice"
+    netlist.write_text(".subckt pvr_edge A Y VDD VSS\nXMN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1\n.ends\n")
+    assert schematic.read(netlist).device("MN").width == 150
+
+
+def test_wrong_kit_is_refused():
+    with pytest.raises(schematic.SchematicError, match="nokit"):
+        generator.Generator("pvr_good_1", 4, 3, kit="nokit", cells=CASES)
+
+
+def test_missing_schematic_is_refused(tmp_path):
+    with pytest.raises(schematic.SchematicError, match="no schematic"):
+        schematic.read(tmp_path / "absent.spice")
+
+
+def test_good_cell_is_built(tmp_path):
+    cli.build(["pvr_good_1"], "ihp-sg13g2", cells=CASES, out=tmp_path)
+    assert (tmp_path / "gds" / "pvr_good_1.gds").stat().st_size > 0
+    text = (tmp_path / "lef" / "pvr_good_1.lef").read_text()
+    assert "SITE pvr_site_dh ;" in text and "PIN A" in text and "DIRECTION OUTPUT ;" in text

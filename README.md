@@ -1,0 +1,53 @@
+# pivot-rail
+
+pivot-rail is a standard-cell library for IHP SG13G2 at 1.2 V, built from sg13_lv devices. Its
+core is three-phase dual-rail precharge logic (TDPL), whose energy per cycle does not depend on
+the data. SABL gates sit beside it as the reference, together with C-elements, a mutex and the
+controllers that such logic needs around it. Every cell is drawn by our own Python generator
+(`src/pivotrail`, with each cell's part under `cells/`) and is double height (7.56 um) on our
+own site `pvr_site_dh`.
+
+## Building and signing off
+
+On a machine that has the tools below, two commands cover the daily work:
+
+```
+make         # build every cell and sign it off
+make test    # run the unit tests and the whole sign-off
+```
+
+`make` creates the Python venv in `.venv`, writes the GDS and LEF views to `build/` and runs
+`signoff run signoff/central.toml`. `make test` runs the unit tests first and prints
+`signoff/pending` at the end, even when an earlier stage has failed. Every stage logs one line
+with its wall and CPU time, so a slow stage is easy to find in a CI log. `make clean` removes
+`build/`.
+
+On a fresh machine, `bash .ci/run` installs the Debian packages it needs, prints the versions of
+the tools and then runs `make test`. CI runs exactly this.
+
+Only a last line `SIGNOFF PASS` from `signoff run` means the library is signed off.
+`SIGNOFF OPEN` means that some items are not met yet, and every failing item is listed in
+`signoff/pending`. Note that `SIGNOFF OPEN` exits with status 0, so CI passes with open items.
+
+## Tools
+
+| tool | version | found through |
+|---|---|---|
+| `signoff`, the sign-off command | 1.6c | PATH (installed on the machine, not part of this repository) |
+| ngspice | 45 | PATH |
+| KLayout | 0.30 | PATH |
+| Magic | 8.3 | PATH |
+| Netgen | 1.5 | PATH |
+| OpenROAD-flow-scripts | | `$FLOW_HOME` |
+| IHP SG13G2 PDK | | `$PDK_ROOT/ihp-sg13g2` |
+| Python | 3.12 | PATH or pyenv |
+| uv | | PATH, else installed from PyPI into `.venv-uv` |
+
+The venv holds gdsfactory 9.51, gplugins 2.1 (with sax), pdk-schema and scikit-rf, as listed in
+`pyproject.toml`. ihp-gdsfactory 2.0.1 is installed after them with `--no-deps`, because it also
+requires gdsfactoryplus, which we do not use and cannot install.
+
+uv never downloads an interpreter here. It takes `python3.12` from PATH, or asks pyenv for its
+3.12 when the pyenv shim does not run because 3.12 is not a selected version. Another
+interpreter can be given with `make PYTHON=path/to/python3.12`. The uv cache is kept in
+`build/uv-cache`, so the install also works with an empty HOME.
