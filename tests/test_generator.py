@@ -42,3 +42,27 @@ def test_good_cell_is_built(tmp_path):
     assert (tmp_path / "gds" / "pvr_good_1.gds").stat().st_size > 0
     text = (tmp_path / "lef" / "pvr_good_1.lef").read_text()
     assert "SITE pvr_site_dh ;" in text and "PIN A" in text and "DIRECTION OUTPUT ;" in text
+
+
+def test_routes_record_is_reused_only_while_it_matches(tmp_path):
+    import json
+    import shutil
+
+    cells = tmp_path / "cells"
+    shutil.copytree(CASES / "pvr_good_1", cells / "pvr_good_1")
+    fresh = generator.build("pvr_good_1", cells=cells, rewrite=True)
+    record = cells / "pvr_good_1" / "routes.json"
+    assert json.loads(record.read_text())["generated_by"] == "pivotrail route pvr_good_1"
+
+    again = generator.build("pvr_good_1", cells=cells)
+    assert again.reused
+
+    def boxes(layout):
+        return sorted((shape.layer, shape.box.x0, shape.box.y0, shape.box.x1, shape.box.y1, shape.net or "")
+                      for shape in layout.shapes)
+    assert boxes(again) == boxes(fresh)
+
+    # a narrower device changes what the router sees, so the record is not used
+    netlist = cells / "pvr_good_1" / "pvr_good_1.spice"
+    netlist.write_text(netlist.read_text().replace("sg13_lv_nmos w=0.50u", "sg13_lv_nmos w=0.40u"))
+    assert not generator.build("pvr_good_1", cells=cells).reused

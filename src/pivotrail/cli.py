@@ -15,18 +15,19 @@ def cell_names():
     return sorted(path.parent.name for path in generator.CELLS.glob("*/layout.py"))
 
 
-def build(names, kit, cells=generator.CELLS, out=BUILD):
+def build(names, kit, cells=generator.CELLS, out=BUILD, rewrite=False):
     from . import gds, lef
 
     (out / "lef").mkdir(parents=True, exist_ok=True)
     (out / "lef" / f"{template.SITE}.lef").write_text(template.site_lef())
     for name in names:
         start = time.time()
-        layout = generator.build(name, kit, cells)
+        layout = generator.build(name, kit, cells, rewrite)
         path = gds.write(layout, out / "gds" / f"{name}.gds")
         lef.write(path, name, cells / name / f"{name}.v", out / "lef" / f"{name}.lef")
+        how = "routes reused" if layout.reused else "routed afresh"
         print(f"{name}: {layout.width / 1000:g} x {layout.height / 1000:g} um, "
-              f"{len(layout.shapes)} shapes, {time.time() - start:.1f} s")
+              f"{len(layout.shapes)} shapes, {how}, {time.time() - start:.1f} s")
 
 
 def draw_template(sites, png):
@@ -46,6 +47,9 @@ def main(argv=None):
     making = commands.add_parser("build", help="GDS and LEF of the cells")
     making.add_argument("cells", nargs="*", help="default: every cell with a layout generator")
     making.add_argument("--kit", default="ihp-sg13g2")
+    routing = commands.add_parser("route", help="route cells afresh and rewrite their routes.json")
+    routing.add_argument("cells", nargs="*", help="default: every cell with a layout generator")
+    routing.add_argument("--kit", default="ihp-sg13g2")
     empty = commands.add_parser("template", help="GDS and PNG of an empty template cell")
     empty.add_argument("--sites", type=int, default=4)
     empty.add_argument("--png", default="doc/template.png")
@@ -53,10 +57,14 @@ def main(argv=None):
     counting.add_argument("rest", nargs=argparse.REMAINDER)
     protocol = commands.add_parser("protocol", help="run the protocol bench on a netlist")
     protocol.add_argument("rest", nargs=argparse.REMAINDER)
+    energy = commands.add_parser("energy-deck", help="write the energy bench of a cell for signoff")
+    energy.add_argument("rest", nargs=argparse.REMAINDER)
     arguments = parser.parse_args(argv)
 
     if arguments.command == "build":
         build(arguments.cells or cell_names(), arguments.kit)
+    elif arguments.command == "route":
+        build(arguments.cells or cell_names(), arguments.kit, rewrite=True)
     elif arguments.command == "template":
         draw_template(arguments.sites, ROOT / arguments.png)
     elif arguments.command == "access":
@@ -65,6 +73,9 @@ def main(argv=None):
     elif arguments.command == "protocol":
         from . import protocol as bench
         return bench.main(arguments.rest, prog="pivotrail protocol")
+    elif arguments.command == "energy-deck":
+        from . import energy
+        return energy.deck_main(arguments.rest, prog="pivotrail energy-deck")
     return 0
 
 

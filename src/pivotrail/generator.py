@@ -14,7 +14,9 @@ from .geometry import Layout
 from .stack import COLUMN, Band, Cell
 from .wiring import Wiring
 
-ROOT = Path(__file__).resolve().parents[2]
+# the project's root is where the command runs, so that a copy of the project (as the sign-off
+# tool makes to plant a fault) builds its own cells and not those of the installed package
+ROOT = Path.cwd()
 CELLS = ROOT / "cells"
 
 
@@ -44,12 +46,12 @@ class Generator:
     def strap(self, row, column, level):
         return self.wiring.strap(row, column, level)
 
-    def finish(self, rounds=80):
+    def finish(self, rounds=80, record=None, rewrite=False):
         self.cell.check_complete()
         missing = [port for port in self.schematic.ports if port not in ("VDD", "VSS") and port not in self.wiring.pins]
         if missing:
             raise schematics.SchematicError(f"{self.name}: no pin drawn for {', '.join(missing)}")
-        self.wiring.route(rounds=rounds)
+        self.wiring.route(rounds=rounds, record=record, rewrite=rewrite)
         self.wiring.label_pins()
         return self.layout
 
@@ -64,9 +66,12 @@ def load_module(name, cells=CELLS):
     return module
 
 
-def build(name, kit="ihp-sg13g2", cells=CELLS):
-    """The finished Layout of one cell."""
+def build(name, kit="ihp-sg13g2", cells=CELLS, rewrite=False):
+    """The finished Layout of one cell. Its routes come from cells/<cell>/routes.json while that
+    record matches; `rewrite` routes afresh and writes the record."""
     module = load_module(name, cells)
     generator = Generator(name, module.SITES, module.COLUMNS, kit, cells)
     module.draw(generator)
-    return generator.finish(getattr(module, "ROUNDS", 80))
+    layout = generator.finish(getattr(module, "ROUNDS", 80), cells / name / "routes.json", rewrite)
+    layout.reused = generator.wiring.reused
+    return layout

@@ -26,6 +26,7 @@ DISCHARGE_STEPS = (0, 0, 1, 1)
 # true-rail function per cell family, by the name part after pvr_tdpl_
 FUNCTIONS = {
     "and2": lambda value: value["A"] & value["B"],
+    "xor2": lambda value: value["A"] ^ value["B"],
 }
 
 DECK_NAME = "protocol.cir"

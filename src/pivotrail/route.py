@@ -9,6 +9,7 @@ it, and the price of crowded nodes rises each round until no two nets share a ne
 """
 
 import heapq
+import random
 from dataclasses import dataclass, field
 
 from .geometry import RULES, SPACE, Box, Shape
@@ -111,7 +112,9 @@ class Router:
         self.x_of = x_of
         self.columns = set(columns)
         self.rows = rows
+        self.fixed_shapes = list(layout.shapes)
         self.obstacles = self.fixed()
+        self.landings = []
         self.reserved = Obstacles([])
         self.gate_columns = {}
         self.cache = {}
@@ -188,7 +191,8 @@ class Router:
     def reserve(self, landings):
         """Metal2 landings kept for the vias that will reach the pins: another net may cover
         one, but pays RESERVED_COST for it."""
-        self.reserved = Obstacles(landings)
+        self.landings = list(landings)
+        self.reserved = Obstacles(self.landings)
 
     def covers(self, shapes):
         """True when Metal2 among the shapes touches a landing reserved for another net."""
@@ -334,10 +338,24 @@ class Router:
                     found.setdefault(route.net, set()).add(node)
         return found
 
-    def run(self, nets, rounds=60):
-        """Route {net: [Terminal]}; returns {net: Route} with shapes, or raises RoutingError."""
-        self.users, self.history = {}, {}
+    def run(self, nets, rounds=60, restarts=4):
+        """Route {net: [Terminal]}; returns {net: Route} with shapes, or raises RoutingError.
+
+        A negotiation that ends crowded is started again from scratch with the nets in another
+        order (a fixed shuffle per attempt, so the result does not change between runs).
+        """
         order = sorted(nets, key=lambda net: (-len(nets[net]), net))
+        for attempt in range(restarts):
+            if attempt:
+                random.Random(attempt).shuffle(order)
+            try:
+                return self.negotiate(nets, list(order), rounds)
+            except RoutingError as error:
+                failure = error
+        raise failure
+
+    def negotiate(self, nets, order, rounds):
+        self.users, self.history = {}, {}
         routes, pressure = {}, 0.5
         for round_ in range(rounds):
             for net in order:
@@ -374,6 +392,46 @@ class Router:
             routes[net] = route
             self.occupy(route, +1)
         return not self.overlaps(routes)
+
+    # a committed record of the routes, reused while nothing the router sees has changed
+
+    def fingerprint(self, nets, rounds):
+        """A digest of everything that decides the routes: fixed shapes, terminals, settings."""
+        import hashlib
+        import inspect
+        import sys
+
+        digest = hashlib.sha256()
+        def text(shape):
+            return f"{shape.layer} {shape.box.x0} {shape.box.y0} {shape.box.x1} {shape.box.y1} {shape.net}"
+
+        for line in sorted(text(shape) for shape in self.fixed_shapes):
+            digest.update(f"{line}\n".encode())
+        for net in sorted(nets):
+            for terminal in nets[net]:
+                digest.update(f"{net} {sorted(terminal.nodes)}\n".encode())
+        digest.update(f"{sorted(self.columns)} {self.rows} {sorted(self.gate_columns.items())} "
+                      f"{sorted(text(shape) for shape in self.landings)} {rounds}\n".encode())
+        digest.update(inspect.getsource(sys.modules[__name__]).encode())
+        return digest.hexdigest()
+
+    @staticmethod
+    def record(routes, key, command):
+        return {"generated_by": command, "fingerprint": key,
+                "nets": {net: {"paths": [[list(node) for node in path] for path in route.paths],
+                               "pads": [[*node, way] for node, way in sorted(route.pads.items())]}
+                         for net, route in sorted(routes.items())}}
+
+    def restore(self, record):
+        routes = {}
+        for net, saved in record["nets"].items():
+            route = Route(net)
+            route.paths = [[tuple(node) for node in path] for path in saved["paths"]]
+            route.nodes = {node for path in route.paths for node in path}
+            route.pads = {tuple(entry[:3]): entry[3] for entry in saved["pads"]}
+            routes[net] = route
+        self.draw(routes)
+        return routes
 
     # shapes
 

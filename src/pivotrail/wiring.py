@@ -1,5 +1,6 @@
 """Join the placed stacks by net name: router terminals, pin bars and the finishing touches."""
 
+import json
 import math
 
 from .geometry import GRID, RULES, SPACE, Box, Shape
@@ -160,12 +161,24 @@ class Wiring:
                 return stack.band.edge
         return 3500 if kind == "n" else 300
 
-    def route(self, rounds=60):
+    def route(self, rounds=60, record=None, rewrite=False):
+        """Route the cell. With `record`, a JSON file of earlier routes, those routes are reused
+        when the router's whole input is unchanged; `rewrite` routes afresh and writes it."""
         router = Router(self.layout, self.cell.x, self.columns(), (0, HEIGHT // STEP))
         router.reserve(self.landings())
         self.poly_ranges(router)
         nets = self.terminals()
-        routes = router.run(nets, rounds=rounds)
+        key = router.fingerprint(nets, rounds)
+        saved = json.loads(record.read_text()) if record and record.exists() and not rewrite else None
+        if saved and saved.get("fingerprint") == key:
+            routes = router.restore(saved)
+            self.reused = True
+        else:
+            routes = router.run(nets, rounds=rounds)
+            self.reused = False
+            if record and rewrite:
+                command = f"pivotrail route {self.layout.name}"
+                record.write_text(json.dumps(router.record(routes, key, command), indent=1) + "\n")
         for route in routes.values():
             self.layout.shapes.extend(route.shapes)
         finish(self.layout)
