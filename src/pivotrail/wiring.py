@@ -178,7 +178,7 @@ class Wiring:
             self.reused = False
             if record and rewrite:
                 command = f"pivotrail route {self.layout.name}"
-                record.write_text(json.dumps(router.record(routes, key, command), indent=1) + "\n")
+                record.write_text(record_text(router.record(routes, key, command)))
         for route in routes.values():
             self.layout.shapes.extend(route.shapes)
         finish(self.layout)
@@ -200,6 +200,14 @@ class Wiring:
 
 def metal_width(layer):
     return WIDTH.get(layer, RULES.get(f"{layer}.width"))
+
+
+def record_text(record):
+    """The routes record as JSON with one net per line, so that a change shows net by net."""
+    nets = ",\n".join(f"  {json.dumps(net)}: {json.dumps(saved, separators=(',', ':'))}"
+                      for net, saved in record["nets"].items())
+    head = {key: value for key, value in record.items() if key != "nets"}
+    return json.dumps(head, indent=1)[:-2] + ',\n "nets": {\n' + nets + "\n }\n}\n"
 
 
 CLOSED_LAYERS = ("GatPoly", "Metal1", "Metal2")
