@@ -17,9 +17,9 @@ UV := $(or $(shell command -v uv),.venv-uv/bin/uv)
 # so ask pyenv for the interpreter itself when the shim does not run
 PYTHON = $(or $(shell python3.12 -c 'import sys; print(sys.executable)' 2>/dev/null),$(shell PYENV_VERSION=$$(pyenv versions --bare 2>/dev/null | grep '^3\.12' | tail -n 1) pyenv which python3.12 2>/dev/null),3.12)
 
-# uv must not fetch an interpreter of its own, and its cache must not need HOME
+# uv must not fetch an interpreter of its own, and keeps no cache (none in HOME, none in build/)
 export UV_PYTHON_DOWNLOADS := never
-export UV_CACHE_DIR := $(CURDIR)/build/uv-cache
+export UV_NO_CACHE := 1
 
 .PHONY: all test venv build signoff unit pending clean
 

@@ -1,0 +1,514 @@
+"""Tests of the energy benches."""
+
+import math
+import re
+import shutil
+from itertools import pairwise
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pivotrail import energy, protocol
+from pivotrail.energy import EnergyError, Result, ned, nsd, route_mismatch
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+BENCHES = ROOT / "benches"
+AND2 = ROOT / "cells" / "pvr_tdpl_and2_1" / "pvr_tdpl_and2_1.spice"
+PORTS = ["A", "A_N", "B", "B_N", "EVAL", "DISCHARGE", "Y", "Y_N", "VDD", "VSS"]
+VDD = 1.2
+
+# bounds of the spec rows, which judge the printed figures
+ROUTE_MISMATCH_MAX = 0.1
+NED_ROUTE_DIFF_MAX = 0.05
+CAPACITOR_ERROR_MAX = 1.0
+
+
+# input sequence
+
+@pytest.mark.parametrize("symbols", [2, 4, 8])
+def test_every_ordered_pair_once(symbols):
+    sequence = energy.linear_sequence(symbols)
+    assert len(sequence) == symbols ** 2 + 1
+    pairs = list(pairwise(sequence))
+    assert sorted(pairs) == [(first, second) for first in range(symbols) for second in range(symbols)]
+
+
+def test_two_input_values():
+    values = energy.input_values(["A", "B"])
+    assert len(values) == 17 and energy.cycle_count(2) == 16
+    codes = [2 * value["A"] + value["B"] for value in values]
+    assert codes == energy.linear_sequence(4)
+    transitions = {(2 * first["A"] + first["B"], 2 * second["A"] + second["B"])
+                   for first, second in pairwise(values)}
+    assert len(transitions) == 16
+
+
+# NED and NSD
+
+def test_ned_and_nsd_by_hand():
+    # E = 10, 12, 11, 9 fJ: NED = 100 (12 - 9) / 12 = 25 %. The mean is 10.5, the squared
+    # deviations 0.25, 2.25, 0.25 and 2.25 sum to 5, so sigma = sqrt(5 / 4) = 1.118034 and
+    # NSD = 100 * 1.118034 / 10.5 = 10.64794 %.
+    energies = [10e-15, 12e-15, 11e-15, 9e-15]
+    assert ned(energies) == pytest.approx(25.0, rel=1e-12)
+    assert nsd(energies) == pytest.approx(10.647943, rel=1e-6)
+
+
+@pytest.mark.parametrize("energies", [
+    [12e-15, 10e-15, 11e-15, 9e-15],
+    [9e-15, 10e-15, 11e-15, 12e-15],
+])
+def test_extremes_first_and_last(energies):
+    assert ned(energies) == pytest.approx(25.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("energies", [
+    [],
+    [10e-15, float("nan")],
+    [10e-15, math.inf],
+    [10e-15, 0.0],
+    [10e-15, -1e-15],
+    [10e-15, "10e-15"],
+    [10e-15, True],
+])
+def test_bad_energies_raise(energies):
+    with pytest.raises(EnergyError):
+        ned(energies)
+    with pytest.raises(EnergyError):
+        nsd(energies)
+
+
+# route agreement, at the bounds of the spec rows
+
+@pytest.mark.parametrize("where", [0, 3])
+def test_route_mismatch_at_bound(where):
+    measured = [1000.0, 1010.0, 990.0, 1000.0]
+    integrated = list(measured)
+    integrated[where] = measured[where] * 1.001
+    assert route_mismatch(measured, integrated) == pytest.approx(0.1, rel=1e-9)
+
+    integrated[where] = measured[where] * 1.001001
+    assert route_mismatch(measured, integrated) > ROUTE_MISMATCH_MAX
+    printed = float(f"{route_mismatch(measured, integrated):.10g}")
+    assert printed > ROUTE_MISMATCH_MAX
+
+
+def test_route_mismatch_exactly_at_bound():
+    assert route_mismatch([1000.0], [1001.0]) <= ROUTE_MISMATCH_MAX
+    assert route_mismatch([1000.0], [999.0]) <= ROUTE_MISMATCH_MAX
+    assert route_mismatch([1000.0], [1001.0001]) > ROUTE_MISMATCH_MAX
+
+
+def test_route_counts_must_match():
+    with pytest.raises(EnergyError, match="integrated"):
+        route_mismatch([1.0, 1.0], [1.0])
+
+
+def result(energies, integrated, flags=None, delays=None):
+    bench = energy.cell_bench("pvr_tdpl_and2_1", PORTS)
+    count = len(energies)
+    return Result(bench, VDD, energies, integrated, flags or [False] * count,
+                  delays or [100e-12] * count)
+
+
+def test_ned_route_difference_at_bound():
+    # NED 10 % by .measure against 9.95 % by numpy
+    figures = result([100.0, 90.0], [100.0, 90.05]).figures()
+    assert figures["ned_route_diff_pts"] <= NED_ROUTE_DIFF_MAX
+    assert figures["ned_route_diff_pts"] == pytest.approx(0.05, rel=1e-9)
+
+    figures = result([100.0, 90.0], [100.0, 90.0501]).figures()
+    assert figures["ned_route_diff_pts"] > NED_ROUTE_DIFF_MAX
+
+
+def test_figures_come_from_the_measure_route():
+    figures = result([10e-15, 12e-15, 11e-15, 9e-15], [10e-15] * 4).figures()
+    assert figures["ned_pct"] == pytest.approx(25.0)
+    assert figures["e_mean_fj"] == pytest.approx(10.5)
+    assert figures["route_mismatch_pct"] == pytest.approx(100 * 2 / 12)
+
+
+@pytest.mark.parametrize("delays, worst", [
+    ([150e-12, 100e-12, 120e-12], 150.0),
+    ([100e-12, 120e-12, 150e-12], 150.0),
+    ([None, 120e-12, 100e-12], 120.0),
+])
+def test_worst_delay(delays, worst):
+    figures = result([1.0] * 3, [1.0] * 3, delays=delays).figures()
+    assert figures["delay_ps"] == pytest.approx(worst)
+
+
+def test_no_delay_without_an_evaluation():
+    figures = result([1.0] * 2, [1.0] * 2, flags=[True, True], delays=[None, None]).figures()
+    assert "delay_ps" not in figures
+    assert figures["eval_errors"] == 2
+
+
+# deck writer
+
+def test_deck_sets_threads_and_step():
+    bench = energy.cell_bench("pvr_tdpl_and2_1", PORTS)
+    text = energy.signoff_deck(bench, "pivotrail energy-deck pvr_tdpl_and2_1 --out x.sp")
+    lines = text.splitlines()
+
+    assert lines[0].startswith("* pvr_tdpl_and2_1")
+    assert lines[1].startswith("* Generated by `pivotrail energy-deck")
+    assert re.search(r"^\.control\n(.*\n)*?set num_threads=1\n(.*\n)*?\.endc", text, re.M)
+    assert re.search(r"^\.tran 2e-12 6\.8e-08 0 2e-12$", text, re.M)
+    assert "Vcell vcell 0 {vdd}" in lines
+    assert "Xdut a a_n b b_n eval discharge y y_n vcell 0 pvr_tdpl_and2_1" in lines
+    assert not re.search(r"^\.(lib|temp|include)\b", text, re.M | re.I)
+
+    windows = re.findall(r"^\.measure tran q_(\d+) integ i\(vcell\) from=(\S+) to=(\S+)$", text, re.M)
+    assert [int(cycle) for cycle, *_ in windows] == list(range(1, 17))
+    for cycle, start, end in windows:
+        assert float(start) == pytest.approx(4e-9 * int(cycle))
+        assert float(end) == pytest.approx(4e-9 * (int(cycle) + 1))
+
+
+def pwl_points(text, name):
+    match = re.search(rf"^V{name} \S+ 0 PWL\(([^)]*)\)", text.replace("\n+ ", " "), re.M)
+    words = match.group(1).replace("{vdd}", str(VDD)).split()
+    return [float(word) for word in words[0::2]], [float(word) for word in words[1::2]]
+
+
+def test_deck_drives_the_sequence():
+    bench = energy.cell_bench("pvr_tdpl_and2_1", PORTS)
+    text = energy.signoff_deck(bench, "test")
+    rails = {name: pwl_points(text, name) for name in ("a", "a_n", "b", "b_n", "eval", "discharge")}
+    for cycle, value in enumerate(bench.values):
+        middle = (4 * cycle + 1.5) * energy.STEP
+        level = {name: np.interp(middle, *points) / VDD for name, points in rails.items()}
+        assert level["eval"] == 1 and level["discharge"] == 0
+        for name in ("A", "B"):
+            assert level[name.lower()] == value[name]
+            assert level[name.lower() + "_n"] == 1 - value[name]
+
+
+@pytest.mark.parametrize("cell, deck", [
+    ("pvr_tdpl_and2_1", "energy_and2.sp"),
+    ("pvr_tdpl_xor2_1", "energy_xor2.sp"),
+    (energy.CAPACITOR, "energy_cap.sp"),
+])
+def test_committed_deck_is_current(cell, deck, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / deck
+    energy.deck_main([cell, "--out", str(out)])
+    committed = (BENCHES / deck).read_text().splitlines()
+    written = out.read_text().splitlines()
+    assert committed[2:] == written[2:]
+    command = f"pivotrail energy-deck {cell} --out benches/{deck}"
+    assert committed[1] == f"* Generated by `{command}`, do not edit by hand."
+
+
+# a written run folder with known waveforms
+
+def step_waveform(levels, bench, high=VDD):
+    words = protocol.pwl(levels, bench.step, bench.edge, high).split()
+    return [float(word) for word in words[0::2]], [float(word) for word in words[1::2]]
+
+
+def write_run(folder, charges=None, delays=None, levels=None, peaks=None, tops=None, dt=10e-12):
+    """Deck, log and waveforms of a run of the AND gate that signoff would leave."""
+    bench = energy.cell_bench("pvr_tdpl_and2_1", PORTS)
+    cycles = bench.cycles
+    charges = charges or [30e-15] * cycles
+    delays = delays or [100e-12] * cycles
+    tops = tops or [VDD] * cycles
+    expected = protocol.expected_values(bench.subckt, bench.values[1:])
+    time = np.round(np.arange(0, bench.tstop + dt / 2, dt), 15)
+
+    columns = {}
+    steps = {"eval": list(protocol.EVAL_STEPS) * len(bench.values)}
+    for name in bench.inputs:
+        steps[name.lower()], steps[name.lower() + "_n"] = protocol.rail_steps(bench.values, name)
+    for name, rail in steps.items():
+        columns[f"v({name})"] = np.interp(time, *step_waveform(rail, bench))
+
+    # a triangle of current in evaluate carries each cycle's charge
+    current = np.zeros_like(time)
+    outputs = {"y": np.zeros_like(time), "y_n": np.zeros_like(time)}
+    for cycle in range(1, cycles + 1):
+        start, end = bench.evaluate(cycle)
+        middle = (start + end) / 2
+        current -= np.interp(time, [start, middle, end], [0, 2 * charges[cycle - 1] / bench.step, 0])
+        # a missing delay puts the output's rise past the end of evaluate
+        delay = delays[cycle - 1] if delays[cycle - 1] is not None else 2 * bench.step
+        arrival = start + bench.edge / 2 + delay
+        rail = "y" if expected[cycle - 1] else "y_n"
+        other = "y_n" if expected[cycle - 1] else "y"
+        outputs[rail] += np.interp(time, [arrival - 10e-12, arrival + 10e-12, end, end + 20e-12,
+                                          end + 2 * bench.step, end + 2 * bench.step + 20e-12],
+                                   [0, tops[cycle - 1], tops[cycle - 1], VDD, VDD, 0])
+        outputs[other] += np.interp(time, [end, end + 20e-12, end + 2 * bench.step,
+                                           end + 2 * bench.step + 20e-12], [0, VDD, VDD, 0])
+    columns[f"i({energy.SUPPLY})"] = current
+    columns["v(y)"], columns["v(y_n)"] = outputs["y"], outputs["y_n"]
+
+    header = ["time", *bench.columns]
+    rows = np.column_stack([time] + [columns[name] for name in bench.columns])
+    lines = [" ".join(header)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    (folder / energy.DATA_NAME).write_text("\n".join(lines) + "\n")
+
+    log = ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000", ""]
+    for cycle in range(1, cycles + 1):
+        start, end = bench.window(cycle)
+        log.append(f"q_{cycle} = {-charges[cycle - 1]:.6e} from= {start:.6e} to= {end:.6e}")
+    for cycle in range(1, cycles + 1):
+        bit = expected[cycle - 1]
+        pair = levels[cycle - 1] if levels else ((VDD, 0.0) if bit else (0.0, VDD))
+        peak = peaks[cycle - 1] if peaks else ((VDD, 0.003) if bit else (0.003, VDD))
+        for name, level, top in zip(("y", "y_n"), pair, peak):
+            log.append(f"lvl_{name}_{cycle} = {level!r}")
+            log.append(f"peak_{name}_{cycle} = {top!r} at= 1e-09")
+    log.append(f"tend = {bench.tstop:.6e}")
+    (folder / "run.log").write_text("\n".join(log) + "\n")
+    (folder / "run.sp").write_text(energy.signoff_deck(bench, "test"))
+    return bench, expected
+
+
+def analyse(folder):
+    return energy.analyse(folder, VDD, "run.sp", "run.log")
+
+
+def test_written_run(tmp_path):
+    charges = [30e-15] * 16
+    charges[0], charges[-1] = 31e-15, 29e-15
+    write_run(tmp_path, charges=charges)
+    figures = analyse(tmp_path).figures()
+    assert figures["eval_errors"] == 0
+    assert figures["e_mean_fj"] == pytest.approx(VDD * 30, rel=1e-6)
+    assert figures["ned_pct"] == pytest.approx(100 * 2 / 31, rel=1e-6)
+    assert figures["route_mismatch_pct"] < 1e-4
+    assert figures["delay_ps"] == pytest.approx(100, abs=0.01)
+
+
+@pytest.mark.parametrize("where", [0, 15])
+def test_worst_delay_of_a_run(tmp_path, where):
+    delays = [100e-12] * 16
+    delays[where] = 160e-12
+    write_run(tmp_path, delays=delays)
+    assert analyse(tmp_path).figures()["delay_ps"] == pytest.approx(160, abs=0.01)
+
+
+@pytest.mark.parametrize("where", [0, 15])
+def test_late_output_is_an_eval_error(tmp_path, where):
+    delays = [100e-12] * 16
+    delays[where] = None
+    write_run(tmp_path, delays=delays)
+    run = analyse(tmp_path)
+    assert run.flags == [cycle == where for cycle in range(16)]
+    assert run.figures()["eval_errors"] == 1
+    assert run.figures()["delay_ps"] == pytest.approx(100, abs=0.01)
+
+
+@pytest.mark.parametrize("top, flagged", [(VDD / 2, False), (VDD / 2 - 1e-6, True)])
+def test_output_crossing_at_half_supply(tmp_path, top, flagged):
+    # the ramp reaches its top 10 ps after its middle, on a sample
+    tops = [VDD] * 16
+    tops[5] = top
+    delays = [100e-12] * 16
+    delays[5] = 105e-12
+    write_run(tmp_path, delays=delays, tops=tops)
+    run = analyse(tmp_path)
+    assert run.flags == [cycle == 5 and flagged for cycle in range(16)]
+    if not flagged:
+        assert run.delays[5] == pytest.approx(115e-12, abs=1e-15)
+
+
+def test_output_before_its_inputs_is_an_eval_error(tmp_path):
+    delays = [100e-12] * 16
+    delays[3] = -5e-12
+    write_run(tmp_path, delays=delays)
+    run = analyse(tmp_path)
+    assert run.flags == [cycle == 3 for cycle in range(16)]
+    assert run.delays[3] is None
+
+
+@pytest.mark.parametrize("offset, errors", [(0.0, 1), (1e-6, 0)])
+def test_level_at_bound(tmp_path, offset, errors):
+    bench = energy.cell_bench("pvr_tdpl_and2_1", PORTS)
+    expected = protocol.expected_values(bench.subckt, bench.values[1:])
+    levels = [(VDD, 0.0) if bit else (0.0, VDD) for bit in expected]
+    high = 0.9 * VDD + offset
+    levels[-1] = (high, 0.0) if expected[-1] else (0.0, high)
+    write_run(tmp_path, levels=levels)
+    assert analyse(tmp_path).figures()["eval_errors"] == errors
+
+
+def test_false_rail_peak_is_an_eval_error(tmp_path):
+    bench = energy.cell_bench("pvr_tdpl_and2_1", PORTS)
+    expected = protocol.expected_values(bench.subckt, bench.values[1:])
+    peaks = [(VDD, 0.003) if bit else (0.003, VDD) for bit in expected]
+    peaks[0] = (VDD, 0.1 * VDD) if expected[0] else (0.1 * VDD, VDD)
+    write_run(tmp_path, peaks=peaks)
+    assert analyse(tmp_path).flags[0]
+
+
+def test_missing_measure(tmp_path):
+    write_run(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text(re.sub(r"(?m)^q_7 = .*\n", "", log.read_text()))
+    with pytest.raises(EnergyError, match="missing measurements: q_7"):
+        analyse(tmp_path)
+
+
+def test_failed_measure(tmp_path):
+    write_run(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text(re.sub(r"(?m)^q_7 = .*$", "q_7 = failed", log.read_text()))
+    with pytest.raises(protocol.ProtocolError, match="q_7 = failed"):
+        analyse(tmp_path)
+
+
+def test_garbled_measure(tmp_path):
+    write_run(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text(re.sub(r"(?m)^q_7 = (\S+)", r"q_7 = \1x", log.read_text()))
+    with pytest.raises(EnergyError, match="unparsed measurement line: q_7"):
+        analyse(tmp_path)
+
+
+def test_measure_window_must_be_the_cycle(tmp_path):
+    write_run(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("from= 8.000000e-09", "from= 9.000000e-09"))
+    with pytest.raises(EnergyError, match="q_2 spans"):
+        analyse(tmp_path)
+
+
+@pytest.mark.parametrize("cut", ["half", "line"])
+def test_truncated_waveforms(tmp_path, cut):
+    write_run(tmp_path)
+    data = tmp_path / energy.DATA_NAME
+    text = data.read_text()
+    if cut == "half":
+        data.write_text(text[: len(text) // 2 + 7])
+        match = "garbled"
+    else:
+        data.write_text("\n".join(text.splitlines()[:-50]) + "\n")
+        match = "truncated"
+    with pytest.raises(EnergyError, match=match):
+        analyse(tmp_path)
+
+
+def test_missing_waveforms(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / energy.DATA_NAME).unlink()
+    with pytest.raises(EnergyError, match="no waveform file"):
+        analyse(tmp_path)
+
+
+def test_waveform_columns_checked(tmp_path):
+    write_run(tmp_path)
+    data = tmp_path / energy.DATA_NAME
+    data.write_text(data.read_text().replace("v(y_n)", "v(y_x)", 1))
+    with pytest.raises(EnergyError, match="columns"):
+        analyse(tmp_path)
+
+
+@pytest.mark.parametrize("change", ["drop", "add"])
+def test_cycle_count_must_match_sequence(tmp_path, change):
+    write_run(tmp_path)
+    deck = tmp_path / "run.sp"
+    text = deck.read_text()
+    if change == "drop":
+        text = re.sub(r"(?m)^\.measure tran q_16 .*\n", "", text)
+    else:
+        extra = ".measure tran q_17 integ i(vcell) from=6.8e-08 to=7.2e-08\n"
+        text = text.replace(".measure tran q_16", extra + ".measure tran q_16")
+    deck.write_text(text)
+    with pytest.raises(EnergyError, match="measures 1[57] cycles, and the sequence has 16"):
+        analyse(tmp_path)
+
+
+def test_inputs_must_follow_the_sequence(tmp_path):
+    write_run(tmp_path)
+    data = tmp_path / energy.DATA_NAME
+    lines = data.read_text().splitlines()
+    header = lines[0].split()
+    first, second = header.index("v(a)"), header.index("v(b)")
+    rows = []
+    for line in lines[1:]:
+        words = line.split()
+        words[first], words[second] = words[second], words[first]
+        rows.append(" ".join(words))
+    data.write_text("\n".join([lines[0]] + rows) + "\n")
+    with pytest.raises(EnergyError, match="as the sequence says"):
+        analyse(tmp_path)
+
+
+def test_run_stopped_early(tmp_path):
+    write_run(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("tend = 6.800000e-08", "tend = 6.000000e-08"))
+    with pytest.raises(protocol.ProtocolError, match="stopped"):
+        analyse(tmp_path)
+
+
+# the post script
+
+def test_post_prints_figures(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert energy.main(["post"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == ["e_mean_fj", "e_min_fj", "e_max_fj", "ned_pct", "nsd_pct",
+                             "route_mismatch_pct", "ned_route_diff_pts", "eval_errors", "delay_ps"]
+    assert float(printed["eval_errors"]) == 0
+
+
+@pytest.mark.parametrize("unset", ["SIGNOFF_DIR", "SIGNOFF_VDD"])
+def test_post_without_environment_fails(tmp_path, monkeypatch, capsys, unset):
+    write_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.delenv(unset)
+    assert energy.main(["post"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_post_of_a_broken_run_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    (tmp_path / energy.DATA_NAME).write_text("")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert energy.main(["post"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+# ngspice runs
+
+def test_capacitor_bench(tmp_path):
+    # signoff runs no deck without a library cell, so this run stands in for the capacitor row
+    for corner in ("mos_tt", "mos_ss"):
+        run = energy.simulate(tmp_path / corner, None, None, corner)
+        figures = run.figures()
+        assert figures["error_pct"] <= CAPACITOR_ERROR_MAX
+        assert figures["route_mismatch_pct"] <= ROUTE_MISMATCH_MAX
+        assert len(run.energies) == 16
+
+
+def test_capacitor_post(tmp_path, monkeypatch, capsys):
+    energy.simulate(tmp_path, None, None, "mos_tt")
+    shutil.copy(tmp_path / energy.DECK_NAME, tmp_path / "run.sp")
+    shutil.copy(tmp_path / protocol.LOG_NAME, tmp_path / "run.log")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert energy.main(["post"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["error_pct"]) <= CAPACITOR_ERROR_MAX
+    assert float(printed["e_mean_fj"]) == pytest.approx(10 * 1.2 ** 2, rel=0.01)
+
+
+@pytest.mark.slow
+def test_wrong_rail_counts_errors(tmp_path):
+    # a 20 ps step keeps the run short; the exchanged rails show at any step
+    run = energy.simulate(tmp_path, CASES / "energy-wrong-rail.spice", "pvr_tdpl_and2_1", "mos_tt",
+                          tmax=20e-12)
+    figures = run.figures()
+    assert figures["eval_errors"] > 0
+    assert "delay_ps" not in figures

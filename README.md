@@ -49,5 +49,6 @@ requires gdsfactoryplus, which we do not use and cannot install.
 
 uv never downloads an interpreter here. It takes `python3.12` from PATH, or asks pyenv for its
 3.12 when the pyenv shim does not run because 3.12 is not a selected version. Another
-interpreter can be given with `make PYTHON=path/to/python3.12`. The uv cache is kept in
-`build/uv-cache`, so the install also works with an empty HOME.
+interpreter can be given with `make PYTHON=path/to/python3.12`. uv keeps no cache, so the
+install also works with an empty HOME and leaves nothing in `build/`, which the sign-off tool
+copies whenever it plants a fault.
