@@ -46,19 +46,21 @@ Findings of the design review
      - Every bench cycle checks, just before DISCHARGE rises, that the correct output is above
        0.9 VDD and the other below 0.1 VDD; delay is timed only to the correct output inside
        evaluate; the sizing loop rejects any candidate with an error.
-     - ``eval_errors`` in ``src/pivotrail/protocol.py`` with its tests, and the protocol run of
-       the AND gate at tt and ss (``runs/protocol-and2-schematic.md``); the energy bench's
-       ``eval_errors`` rows and the wrong-rail case in ``tests/cases/`` come with the energy
-       benches.
-     - covered at schematic level; the bench rows are to come
+     - ``eval_errors`` in ``src/pivotrail/protocol.py`` and ``src/pivotrail/energy.py`` with
+       their tests; the ``and2_eval_errors`` and ``xor2_eval_errors`` rows at tt and ss after
+       extraction; ``tests/cases/energy-wrong-rail.spice``, on which the bench counts 16 errors
+       while its spread stays flat.
+     - covered for the central gates
    * - R4
      - At a 20 ps step the .measure and numpy energies agree within 0.55 % while NED differs by
        a factor of 1.8, so a 1 % agreement row is too loose.
      - high
      - ``route_mismatch_pct`` at most 0.1, a second row bounding the NED difference between the
        routes at 0.05 points, a 2 ps maximum step and a recorded convergence run.
-     - Both spec rows and the convergence record in ``runs/``.
-     - to come (energy benches)
+     - The ``*_routes`` and ``*_ned_routes`` rows of both central gates, and
+       ``runs/convergence-energy-and2.md`` and ``runs/convergence-energy-xor2.md`` (NED moves
+       by 0.0134 and 0.0096 points when the step is halved).
+     - covered for the central gates
    * - R5
      - With the output inverter inside the C-element, leaving B out of the NMOS stack lets A
        alone raise Y; the mutex filter sentence had the same reversal.
@@ -87,9 +89,9 @@ Findings of the design review
      - ngspice here runs two OpenMP threads whatever OMP_NUM_THREADS says.
      - medium
      - Every deck the project writes sets ``num_threads`` to 1.
-     - ``tests/test_protocol.py`` checks the deck writer; the CI log gives CPU against wall
-       time per stage.
-     - covered for the protocol bench; every later deck writer gets the same test
+     - ``tests/test_protocol.py`` and ``tests/test_energy.py`` check their deck writers; the CI
+       log gives CPU against wall time per stage.
+     - covered for the protocol and energy benches; every later deck writer gets the same test
    * - R9
      - The sign-off abutment check adds kit neighbours only on the kit's own sites, so no
        pvr-to-kit junction would be laid.
@@ -142,5 +144,7 @@ Cases of the second review
        sees the pulse. A check that samples only the end of evaluate misses it.
      - ``eval_errors`` also counts a cycle whose false rail exceeds 0.1 VDD at any time from
        EVAL rising to DISCHARGE rising, with late, skewed and slow input edges as well.
-     - The protocol bench and, later, the energy benches.
-     - see ``runs/protocol-and2-schematic.md``
+     - The protocol bench (aligned and late inputs, ``runs/protocol-and2-schematic.md`` and
+       ``runs/protocol-xor2-schematic.md``) and the energy benches' ``eval_errors`` rows. The
+       false rail peaked at 3 mV in every schematic run.
+     - fixed in the measurement; the case did not occur in any run so far

@@ -1,4 +1,4 @@
-Made by hand from the output of three `signoff sim` runs of the AND gate's energy bench, listed under Runs.
+Written from the output of three `signoff sim` runs of the AND gate's energy bench, listed under Runs.
 
 # Time-step convergence of the AND gate's energy bench
 

@@ -6,9 +6,9 @@ We ran the energy benches of pvr_tdpl_and2_1 (`benches/energy_and2.sp`) and pvr_
 (`benches/energy_xor2.sp`) on their extracted netlists and on their schematics, at tt (1.20 V,
 25 °C) and ss (1.08 V, 125 °C), with ngspice-45. Both decks were written by `pivotrail
 energy-deck CELL --out benches/energy_<gate>.sp`, and every figure below was printed by the
-bench's post script, `python -m pivotrail.energy post`. The XOR gate was extracted from the
-`build/gds/pvr_tdpl_xor2_1.gds` that its generator had just written, before that generator was
-committed, so its extracted figures should be run again once the cell is signed off.
+bench's post script, `python -m pivotrail.energy post`. The XOR gate's extracted figures come
+from the 12-site layout that is now committed. The sign-off run of both cells
+(`signoff run signoff/central.toml -v`) gave the same figures for both gates at both corners.
 
 ## Bench
 
