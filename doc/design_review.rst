@@ -109,6 +109,34 @@ Findings of the design review
        blocked landing.
      - covered
 
+Findings of later work
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 26 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R11
+     - A first OpenROAD-flow-scripts block of the 10-site AND gate and the XOR gate stopped in
+       detailed routing with DRT-0073 (no access point for u_and/A and u_xor/A_N), although our
+       counter had found two access points on every pin. The counting rule only asked that the
+       Metal2 landing not touch another net's metal, and internal Metal2 ran 0.1 to 0.2 um
+       from the landings.
+     - high
+     - A landing now counts only when it keeps the Metal2 space (0.21 um, read from the tech
+       LEF) from every other net's metal. The cell router makes other nets pay heavily for coming
+       that close to a pin's landings. The AND gate was redrawn at 12 sites to route under that
+       rule.
+     - ``tests/test_access.py`` (a blocker 0.205 um away removes a point, 0.21 um does not);
+       ``runs/access-central.md``; the same block then routed through detailed routing.
+     - covered for the central gates; the routed block's own check comes with the block
+
 Cases of the second review
 --------------------------
 

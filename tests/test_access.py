@@ -73,9 +73,13 @@ def test_landing_blocked_by_other_net(tmp_path, tech):
     gds = bar_cell(tmp_path / "touch.gds", [touching])
     assert points(gds, "T", tech) == {"A": [(0.96, 0.84)]}
 
-    # 1 nm clear of the XY landing
-    clear = ("Metal2", (100, 600, 379, 1100))
-    assert count(bar_cell(tmp_path / "clear.gds", [clear]), "T", tech) == {"A": 2}
+    # the Metal2 space is 0.21: the XY landing's left side is at 0.38, so another net's Metal2
+    # ending at 0.175 blocks it and one ending at 0.17 does not (the XX landing, from 0.335,
+    # stays blocked by both)
+    near = ("Metal2", (100, 600, 175, 1100))
+    assert points(bar_cell(tmp_path / "near.gds", [near]), "T", tech) == {"A": [(0.96, 0.84)]}
+    spaced = ("Metal2", (100, 600, 170, 1100))
+    assert count(bar_cell(tmp_path / "spaced.gds", [spaced]), "T", tech) == {"A": 2}
 
 
 def test_landing_on_own_net(tmp_path, tech):
@@ -108,13 +112,18 @@ def test_metal2_narrower_than_strip(tmp_path, tech):
 
 
 def test_metal2_split_by_other_net(tmp_path, tech):
-    # Metal2 touching the strip inside the pin would short to it, so the split
-    # pin is two labelled pieces with another net between them (0.5 and 0.3 long)
-    lower, lower_labels = metal2_pin((380, 0, 580, 500))
-    upper, upper_labels = metal2_pin((380, 600, 580, 900))
-    other = ("Metal2", (380, 520, 580, 580))
+    # Metal2 touching the strip inside the pin would short to it, so the split pin is two
+    # labelled pieces (0.9 and 0.3 long) with another net between them, each 0.21 away
+    lower, lower_labels = metal2_pin((380, 0, 580, 900))
+    upper, upper_labels = metal2_pin((380, 1380, 580, 1680))
+    other = ("Metal2", (380, 1110, 580, 1170))
     gds = write_cell(tmp_path / "split.gds", lower + upper + [other], lower_labels + upper_labels)
-    assert points(gds, "T", tech) == {"Z": [(0.48, 0.0, 0.5)]}
+    assert points(gds, "T", tech) == {"Z": [(0.48, 0.0, 0.9)]}
+
+    # another net 0.205 above the long piece takes the top 0.005 of its segment
+    close = ("Metal2", (380, 1105, 580, 1170))
+    gds = write_cell(tmp_path / "close.gds", lower + upper + [close], lower_labels + upper_labels)
+    assert points(gds, "T", tech) == {"Z": [(0.48, 0.0, 0.896)]}
 
 
 def test_free_spans():
@@ -210,6 +219,20 @@ def test_tech_lef_without_via(tmp_path):
     lef.write_text(text.replace("Via1_YY DEFAULT", "Via1_ZZ DEFAULT").replace("END Via1_YY\n", "END Via1_ZZ\n"))
     with pytest.raises(AccessError, match="Via1_YY"):
         read_tech(lef)
+
+
+def test_tech_lef_without_spacing(tmp_path):
+    text = kit_path(access.TECH_LEF).read_text()
+    start = text.index("LAYER Metal2")
+    body = text[start:text.index("END Metal2", start)]
+    assert "SPACINGTABLE" in body
+    lef = tmp_path / "tech.lef"
+    lef.write_text(text.replace(body, body.replace("SPACINGTABLE", "NOTATABLE")))
+    with pytest.raises(AccessError, match="spacing"):
+        read_tech(lef)
+
+    # the spacing read from the kit is the Metal2 space of the kit's rules
+    assert read_tech().spacing["Metal2"] == 0.21
 
 
 def test_command_fails(tmp_path, capsys):

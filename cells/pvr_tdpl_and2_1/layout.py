@@ -1,34 +1,33 @@
 """Layout of pvr_tdpl_and2_1."""
 
-SITES = 10
-COLUMNS = 17
+SITES = 12
+COLUMNS = 21
 
 
 def draw(cell):
-    # lower row: sense NMOS, always-on device and DPDN, with the PMOS band left empty
+    # lower row: the cross-coupled sense NMOS around the always-on device, then the DPDN in one strip
     lower_n = cell.band(0, "n", 980)
-    cell.place(lower_n, 0, ["dyn", "MSN", "top", "MA", "mid", "MB", "foot", "MB_N", "top_n", "MSN_N", "dyn_n"])
-    cell.place(lower_n, 12, ["top", "MAO", "top_n", "MA_N", "mid"])
+    cell.place(lower_n, 0, ["dyn", "MSN", "top", "MAO", "top_n", "MSN_N", "dyn_n"])
+    cell.place(lower_n, 8, ["top", "MA", "mid", "MA_N", "top_n", "MB_N", "foot", "MB", "mid"])
 
     # upper row: every PMOS in one strip, output, discharge and footer NMOS below it
     upper_n, upper_p = cell.band(1, "n", 980), cell.band(1, "p", 2700)
-    cell.place(upper_p, 0, ["Y", "MOP", "VDD", "MHA", "vhead", "MSP", "dyn", "MPC", "vhead", "MPC_N", "dyn_n",
+    cell.place(upper_p, 2, ["Y", "MOP", "VDD", "MHA", "vhead", "MSP", "dyn", "MPC", "vhead", "MPC_N", "dyn_n",
                             "MSP_N", "vhead", "MHB", "VDD", "MOP_N", "Y_N"])
-    cell.place(upper_n, 0, ["Y", "MON", "VSS", "MD", "dyn"])
-    cell.place(upper_n, 6, ["VSS", "MF", "foot"])
-    cell.place(upper_n, 12, ["dyn_n", "MD_N", "VSS", "MON_N", "Y_N"])
+    cell.place(upper_n, 2, ["Y", "MON", "VSS", "MD", "dyn"])
+    cell.place(upper_n, 8, ["VSS", "MF", "foot"])
+    cell.place(upper_n, 14, ["dyn_n", "MD_N", "VSS", "MON_N", "Y_N"])
 
-    # MAO's gate reaches VDD without a strap, because the router can run its poly straight up
-    # through the empty lower PMOS band to the rail
+    # MAO's gate reaches VDD by poly through the empty lower PMOS band
 
     # pins in the upper channel
     cell.pin("DISCHARGE", 1, 1260, 2, 5)
-    cell.pin("EVAL", 1, 1260, 7, 10)
+    cell.pin("EVAL", 1, 1260, 8, 11)
 
-    # pins in the empty lower PMOS band
-    cell.pin("A", 0, 2100, 0, 3)
-    cell.pin("B", 0, 2520, 2, 5)
-    cell.pin("B_N", 0, 2520, 7, 10)
-    cell.pin("A_N", 0, 2520, 13, 16)
+    # pins in the empty lower PMOS band, the inputs over their gates
+    cell.pin("A", 0, 2100, 8, 11)
+    cell.pin("B_N", 0, 2100, 13, 16)
+    cell.pin("A_N", 0, 2940, 9, 13)
+    cell.pin("B", 0, 2520, 15, 18)
     cell.pin("Y", 0, 2940, 0, 3)
-    cell.pin("Y_N", 0, 2940, 12, 16)
+    cell.pin("Y_N", 0, 2940, 15, 20)

@@ -37,6 +37,7 @@ class AccessError(Exception):
 class Tech:
     tracks: dict  # (pitch, offset) by routing layer, um
     vias: dict  # Metal1 and Metal2 rectangles by Via1 variant, um
+    spacing: dict  # least spacing by routing layer, um
 
 
 @dataclass
@@ -66,7 +67,7 @@ def read_tech(path=None):
             raise AccessError(f"{path} has no {kind} {name}")
         return found[1]
 
-    tracks = {}
+    tracks, spacing = {}, {}
     for metal in METALS:
         body = block("LAYER", metal)
         values = [re.search(rf"^\s*{key}\s+([-\d.]+)\s*;", body, re.M | re.I) for key in ("PITCH", "OFFSET")]
@@ -74,13 +75,20 @@ def read_tech(path=None):
             raise AccessError(f"{path}: LAYER {metal} lacks a PITCH or OFFSET")
         tracks[metal] = tuple(float(value[1]) for value in values)
 
+        # the first entry of the spacing table (narrow wires, no parallel run), or a plain SPACING
+        least = (re.search(r"SPACINGTABLE.*?WIDTH\s+0(?:\.0+)?\s+([\d.]+)", body, re.S | re.I)
+                 or re.search(r"^\s*SPACING\s+([\d.]+)\s*;", body, re.M | re.I))
+        if least is None:
+            raise AccessError(f"{path}: LAYER {metal} gives no spacing")
+        spacing[metal] = float(least[1])
+
     vias = {}
     for name in VIAS:
         rects = dict(re.findall(r"LAYER\s+(\w+)\s*;\s*RECT\s+([-\d.\s]+?)\s*;", block("VIA", name), re.I))
         if not set(METALS) <= set(rects):
             raise AccessError(f"{path}: VIA {name} lacks a Metal1 or Metal2 RECT")
         vias[name] = {metal: tuple(float(value) for value in rects[metal].split()) for metal in METALS}
-    return Tech(tracks, vias)
+    return Tech(tracks, vias, spacing)
 
 
 def load(gds, name):
@@ -165,6 +173,9 @@ def pins(gds, name, tech=None):
                 net[key] = conductors[key].overlapping(reach)
         return conductors["Metal2"] - net["Metal2"]
 
+    # another net's Metal2 closer than the spacing to a landing leaves a block's router no room there
+    keep = scaled(tech.spacing["Metal2"]) - 1
+
     def via_points(metal, other):
         box = metal.bbox()
         points = []
@@ -172,7 +183,8 @@ def pins(gds, name, tech=None):
             for y in on_track(box.bottom, box.top, *map(scaled, tech.tracks["Metal1"])):
                 for rects in tech.vias.values():
                     enclosure, landing = (db.Box(*map(scaled, rects[key])).moved(x, y) for key in METALS)
-                    if (db.Region(enclosure) - metal).is_empty() and other.interacting(db.Region(landing)).is_empty():
+                    if (db.Region(enclosure) - metal).is_empty() and other.interacting(
+                            db.Region(landing.enlarged(keep, keep))).is_empty():
                         points.append((round(x * dbu, 6), round(y * dbu, 6)))
                         break
         return points
@@ -183,8 +195,7 @@ def pins(gds, name, tech=None):
         found = []
         for x in on_track(box.left, box.right, *map(scaled, tech.tracks["Metal2"])):
             strip = db.Box(x - half, box.bottom, x + half, box.top)
-            # widen by one database unit so that metal abutting the strip's sides is caught
-            blocked = list((db.Region(strip) - metal).each()) + list((other & db.Region(strip.enlarged(1, 0))).each())
+            blocked = list((db.Region(strip) - metal).each()) + list((other.sized(keep) & db.Region(strip)).each())
             spans = free_spans(box.bottom, box.top, [(part.bbox().bottom, part.bbox().top) for part in blocked])
             found += [(round(x * dbu, 6), round(bottom * dbu, 6), round(top * dbu, 6))
                       for bottom, top in spans if top - bottom >= scaled(SEGMENT)]

@@ -19,7 +19,7 @@ WIDTH = {"Metal1": 160, "Metal2": 200, "GatPoly": 130}
 COST = {"Metal1": (1.0, 1.5), "Metal2": (4.0, 1.0), "GatPoly": (None, 2.0)}  # (horizontal, vertical)
 VIA_COST = 5.0
 CONTACT_COST = 5.0
-RESERVED_COST = 30.0
+RESERVED_COST = 200.0
 # the price of crowding stops rising here, so that the history of crowded nodes, which keeps
 # rising, still steers nets apart late in the run
 MAX_PRESSURE = 30.0
@@ -189,14 +189,16 @@ class Router:
         return True
 
     def reserve(self, landings):
-        """Metal2 landings kept for the vias that will reach the pins: another net may cover
-        one, but pays RESERVED_COST for it."""
+        """Metal2 landings kept for the vias that will reach the pins: another net may come
+        within the Metal2 space of one, but pays RESERVED_COST for it, because a block's router
+        can then no longer land there."""
         self.landings = list(landings)
         self.reserved = Obstacles(self.landings)
 
     def covers(self, shapes):
-        """True when Metal2 among the shapes touches a landing reserved for another net."""
-        return any(shape.layer == "Metal2" and not self.reserved.clear("Metal2", shape.box, shape.net, 1)
+        """True when Metal2 among the shapes comes within the Metal2 space of a landing reserved
+        for another net."""
+        return any(shape.layer == "Metal2" and not self.reserved.clear("Metal2", shape.box, shape.net)
                    for shape in shapes)
 
     def poly_allowed(self, net, column, row):

@@ -12,11 +12,12 @@ the timepoint limit. Both ran through signoff with the same post script.
 
 | maximum step | NED (%) | NSD (%) | e_mean_fj | route_mismatch_pct | ned_route_diff_pts | delay_ps | eval_errors |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| 2 ps | 1.5418 | 0.6288 | 46.779 | 0.0363 | 0.0226 | 299.62 | 0 |
-| 1 ps | 1.5322 | 0.6296 | 46.785 | 0.0139 | 0.0105 | 299.65 | 0 |
+| 2 ps | 0.9148 | 0.3220 | 46.212 | 0.0369 | 0.0232 | 288.20 | 0 |
+| 1 ps | 0.9054 | 0.3223 | 46.219 | 0.0145 | 0.0110 | 288.24 | 0 |
 
-Halving the step moves NED by 0.0096 points, under the bound of 0.02 points, so the 2 ps step
-stands for this gate too.
+Halving the step moves NED by 0.0094 points, under the bound of 0.02 points, so the 2 ps step
+stands for this gate too. (An earlier routing of this cell, before its pins kept the Metal2 space
+around their access points, moved by 0.0096 points from 1.5418 %.)
 
 ## Runs
 
@@ -25,5 +26,5 @@ and a `[[bench]]` entry for each deck, with one job.
 
 | maximum step | command | wall (s) | CPU (s) |
 |---|---|---:|---:|
-| 2 ps | `signoff sim build/conv/conv.toml energy_xor2 --corner tt -j 1` | 19.6 | 19.1 |
-| 1 ps | `signoff sim build/conv/conv.toml energy_xor2_1ps --corner tt -j 1` | 44.7 | 44.0 |
+| 2 ps | `signoff sim build/conv/conv.toml energy_xor2 --corner tt -j 1` | 26.8 | 26.8 |
+| 1 ps | `signoff sim build/conv/conv.toml energy_xor2_1ps --corner tt -j 1` | 39.7 | 39.6 |

@@ -6,9 +6,9 @@ We ran the energy benches of pvr_tdpl_and2_1 (`benches/energy_and2.sp`) and pvr_
 (`benches/energy_xor2.sp`) on their extracted netlists and on their schematics, at tt (1.20 V,
 25 °C) and ss (1.08 V, 125 °C), with ngspice-45. Both decks were written by `pivotrail
 energy-deck CELL --out benches/energy_<gate>.sp`, and every figure below was printed by the
-bench's post script, `python -m pivotrail.energy post`. The XOR gate's extracted figures come
-from the 12-site layout that is now committed. The sign-off run of both cells
-(`signoff run signoff/central.toml -v`) gave the same figures for both gates at both corners.
+bench's post script, `python -m pivotrail.energy post`. The extracted figures come from the
+committed 12-site layouts of both gates, whose pins keep the Metal2 space around two access
+points each. The schematic figures do not depend on the layout.
 
 ## Bench
 
@@ -39,40 +39,43 @@ No run shows an evaluation error, so every figure counts.
 
 | pvr_tdpl_and2_1 | tt, extracted | ss, extracted | tt, schematic | ss, schematic |
 |---|---:|---:|---:|---:|
-| e_mean_fj | 43.971 | 35.836 | 34.520 | 27.792 |
-| e_min_fj | 43.781 | 35.678 | 34.410 | 27.687 |
-| e_max_fj | 44.152 | 35.926 | 34.751 | 28.038 |
-| ned_pct | 0.8393 | 0.6893 | 0.9807 | 1.2527 |
-| nsd_pct | 0.2946 | 0.2615 | 0.3898 | 0.5129 |
-| route_mismatch_pct | 0.0403 | 0.0361 | 0.0369 | 0.0307 |
-| ned_route_diff_pts | 0.0256 | 0.0251 | 0.0010 | 0.0001 |
+| e_mean_fj | 44.026 | 35.670 | 34.520 | 27.792 |
+| e_min_fj | 43.538 | 35.250 | 34.410 | 27.687 |
+| e_max_fj | 44.458 | 36.057 | 34.751 | 28.038 |
+| ned_pct | 2.0708 | 2.2357 | 0.9807 | 1.2527 |
+| nsd_pct | 0.7593 | 0.8118 | 0.3898 | 0.5129 |
+| route_mismatch_pct | 0.0362 | 0.0332 | 0.0369 | 0.0307 |
+| ned_route_diff_pts | 0.0003 | 0.0001 | 0.0010 | 0.0001 |
 | eval_errors | 0 | 0 | 0 | 0 |
-| delay_ps | 246.3 | 401.6 | 190.3 | 303.8 |
+| delay_ps | 257.7 | 425.3 | 190.3 | 303.8 |
 
 | pvr_tdpl_xor2_1 | tt, extracted | ss, extracted | tt, schematic | ss, schematic |
 |---|---:|---:|---:|---:|
-| e_mean_fj | 46.779 | 37.973 | 36.584 | 29.375 |
-| e_min_fj | 46.423 | 37.727 | 36.579 | 29.371 |
-| e_max_fj | 47.150 | 38.236 | 36.585 | 29.376 |
-| ned_pct | 1.5418 | 1.3332 | 0.0167 | 0.0165 |
-| nsd_pct | 0.6288 | 0.5261 | 0.0072 | 0.0072 |
-| route_mismatch_pct | 0.0363 | 0.0325 | 0.0342 | 0.0292 |
-| ned_route_diff_pts | 0.0226 | 0.0225 | 0.0167 | 0.0165 |
+| e_mean_fj | 46.212 | 37.523 | 36.584 | 29.375 |
+| e_min_fj | 46.012 | 37.377 | 36.579 | 29.371 |
+| e_max_fj | 46.437 | 37.703 | 36.585 | 29.376 |
+| ned_pct | 0.9148 | 0.8628 | 0.0167 | 0.0165 |
+| nsd_pct | 0.3220 | 0.3035 | 0.0072 | 0.0072 |
+| route_mismatch_pct | 0.0369 | 0.0335 | 0.0342 | 0.0292 |
+| ned_route_diff_pts | 0.0232 | 0.0233 | 0.0167 | 0.0165 |
 | eval_errors | 0 | 0 | 0 | 0 |
-| delay_ps | 299.6 | 502.8 | 207.7 | 339.0 |
+| delay_ps | 288.2 | 483.7 | 207.7 | 339.0 |
 
 Both gates meet their binding rows at both corners after extraction: NED at most 3 %, NSD at
 most 1 %, routes within 0.1 % and NED routes within 0.05 points. Both miss the stretch bound of
-0.5 % NED.
+0.5 % NED. The AND gate's extracted spread grew from 0.84 % to 2.07 % at tt when its layout was
+redrawn at 12 sites, with pins that a block router can reach (see the design review, R11); the
+sizing loop is where that spread is meant to come down.
 
 In both gates the spread comes from the value that a cycle evaluates, not from the transition.
-The value before moves a cycle by 0.012 fJ at most. At tt on the extracted AND gate, the cycles
-that evaluate 00 draw 43.78 to 43.79 fJ, 01 gives 43.98 to 43.99 fJ, 10 gives 43.95 to 43.96 fJ
-and 11 gives 44.15 fJ. The XOR gate's DPDN gives every value a path through two series devices
-of the same size, and its schematic spreads by 0.017 %. Its layout does not keep that balance.
-The cycles that raise Y (01 and 10) draw 46.97 to 47.15 fJ at tt, and those that raise Y_N (00
-and 11) 46.42 to 46.56 fJ, so the Y side of the extracted XOR gate carries about 0.5 fJ more per
-cycle.
+The value before moves a cycle by 0.02 fJ at most. At tt on the extracted AND gate, the cycles
+that evaluate 00 draw 43.94 to 43.95 fJ, 01 gives 44.16 to 44.17 fJ, 10 gives 44.45 to 44.46 fJ
+and 11 gives 43.54 fJ. The XOR gate's DPDN gives every value a path through two series devices
+of the same size, and its schematic spreads by 0.017 %. Its layout does not keep that balance:
+at tt the cycles draw 46.01 to 46.02 fJ for 00, 46.21 to 46.23 fJ for 01, 46.43 to 46.44 fJ for
+10 and 46.17 fJ for 11. These per-value figures were summed from the `q_k` measures of the
+`signoff sim build/conv/conv.toml energy_and2 --corner tt` and `energy_xor2` runs over the
+sequence above.
 
 The two energy routes differ mostly because ngspice's `integ` uses Simpson's rules wherever
 neighbouring time steps are equally long, and trapezoids elsewhere. The numpy route is already
@@ -95,19 +98,21 @@ same code instead, and the runs below were made the same way.
 
 ## Runs
 
-Every `signoff sim` run used a scratch copy of `signoff/central.toml` with the energy `[[bench]]`
-and `[[spec]]` entries added, one job (`-j 1`) and its own output folder. The times are those of
+The schematic runs used a scratch copy of `signoff/central.toml` with the energy `[[bench]]`
+and `[[spec]]` entries, and the extracted runs the scratch configuration `build/conv/conv.toml`
+that lists the two cells and the bench decks. Every run had one job (`-j 1`) and its own output
+folder. The times are those of
 the whole command, so the extracted runs include Magic's extraction of the cell. ngspice alone
 took 17 to 20 s of CPU in each 2 ps run of the AND gate, and the post script about 1.6 s.
 
 | figures | command | wall (s) | CPU (s) |
 |---|---|---:|---:|
-| AND tt, extracted | `signoff sim signoff/central.toml energy_and2 --corner tt -j 1` | 23.5 | 23.8 |
-| AND ss, extracted | `signoff sim signoff/central.toml energy_and2 --corner ss -j 1` | 24.1 | 24.4 |
+| AND tt, extracted | `signoff sim build/conv/conv.toml energy_and2 --corner tt -j 1` | 26.0 | 26.0 |
+| AND ss, extracted | `signoff sim build/conv/conv.toml energy_and2 --corner ss -j 1` | 20.6 | 20.7 |
 | AND tt, schematic | `signoff sim signoff/central.toml energy_and2 --corner tt --schematic -j 1` | 18.1 | 18.3 |
 | AND ss, schematic | `signoff sim signoff/central.toml energy_and2 --corner ss --schematic -j 1` | 21.8 | 21.9 |
-| XOR tt, extracted | `signoff sim signoff/central.toml energy_xor2 --corner tt -j 1` | 23.5 | 23.7 |
-| XOR ss, extracted | `signoff sim signoff/central.toml energy_xor2 --corner ss -j 1` | 25.5 | 25.7 |
+| XOR tt, extracted | `signoff sim build/conv/conv.toml energy_xor2 --corner tt -j 1` | 26.8 | 26.8 |
+| XOR ss, extracted | `signoff sim build/conv/conv.toml energy_xor2 --corner ss -j 1` | 23.9 | 23.9 |
 | XOR tt, schematic | `signoff sim signoff/central.toml energy_xor2 --corner tt --schematic -j 1` | 21.9 | 22.1 |
 | XOR ss, schematic | `signoff sim signoff/central.toml energy_xor2 --corner ss --schematic -j 1` | 18.7 | 18.9 |
 | capacitor tt | `python -m pivotrail.energy run --corner mos_tt --run-dir DIR` | 0.9 | 1.7 |
