@@ -136,6 +136,43 @@ Findings of later work
      - ``tests/test_access.py`` (a blocker 0.205 um away removes a point, 0.21 um does not);
        ``runs/access-central.md``; the same block then routed through detailed routing.
      - covered for the central gates; the routed block's own check comes with the block
+   * - R12
+     - The first routed block of the AND and XOR gates failed the routed check. Its LVS found
+       VDD shorted to both rails between the gates, and its DRC one Metal2 width error. The PDN
+       script dropped a Metal4-to-Metal1 via stack onto the VDD rail under a strap, and the stack's
+       Metal2 pad landed on the Metal2 that the AND gate runs across its middle rail. The router
+       also joined a pin next to the net's own internal Metal2, which the LEF gave as an
+       obstruction, leaving a 0.04 um jog.
+     - high
+     - The block's PDN feeds the Metal1 followpins from a Metal4/Metal5 ring around the core and
+       puts no strap over the rows. The LEF gives each signal pin every Metal1 and Metal2 shape
+       that its net reaches through Via1, so the router sees the net's own wires as the pin. A
+       larger block will need straps, and with them a cell column that keeps Metal2 free under
+       each strap. That is listed with the slice block.
+     - ``tests/test_lef.py``; the two-gate block, rerun with both changes, passed the routed
+       check (DRC and LVS clean).
+     - fixed in the two-gate block; the central block is still to come
+   * - R13
+     - The sign-off liberty check asked for EVAL falling to Y and Y_N while DISCHARGE is low,
+       which the protocol never does, so the first Liberty of the TDPL gates was incomplete.
+       The cell does have that arc: the precharge devices charge the fired dynamic node again
+       and the fired output falls.
+     - medium
+     - The characterised sequence ends with four recharge cycles (one per input value), and the
+       Liberty holds EVAL falling to Y and Y_N with ``when`` DISCHARGE low and the fired state.
+       Recharge arcs cost about a quarter of the characterisation time.
+     - ``test_only_the_recharge_arcs_leave_the_protocol`` and the liberty and arcs checks of
+       ``signoff run``; ``runs/char-central.md``.
+     - fixed
+   * - R14
+     - The AND gate's model and Liberty function give Y_N = A_N | B_N during evaluate, but its
+       DPDN pulls the false side down through B_N, or through A_N in series with B. A lone A_N
+       that arrives while B is still a spacer leaves Y_N low, where the model fires it.
+     - low
+     - The function agrees with the circuit for every pair of valid inputs, and the protocol
+       walk brings B in before A_N. The exact function is B_N | (A_N & B).
+     - Found by reading the DPDN; no test holds the model to the circuit with spacer inputs.
+     - open (named in the closing note of the timing views)
 
 Cases of the second review
 --------------------------

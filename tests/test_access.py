@@ -1,6 +1,7 @@
 """Tests of the pin access point counter."""
 
 import os
+import re
 
 import klayout.db as db
 import pytest
@@ -155,7 +156,7 @@ def test_least_count_over_pins(tmp_path, tech, capsys):
         gds = two_pins(tmp_path / f"pins{first}{second}.gds", first, second)
         assert count(gds, "T", tech) == {"A": first, "B": second}
         assert main([str(gds), "T"]) == 0
-        assert last_line(capsys) == "access.min_points = 1"
+        assert last_line(capsys) == "min_points = 1"
 
 
 def test_least_count_over_cells(tmp_path, capsys):
@@ -163,7 +164,7 @@ def test_least_count_over_cells(tmp_path, capsys):
     two = str(bar_cell(tmp_path / "two.gds"))
     for order in ([one, "T", two, "T"], [two, "T", one, "T"], [one, "T", two, "T", one, "T"]):
         assert main(order) == 0
-        assert last_line(capsys) == "access.min_points = 1"
+        assert last_line(capsys) == "min_points = 1"
 
 
 def test_kit_cells_not_in_least(tmp_path, capsys):
@@ -172,7 +173,7 @@ def test_kit_cells_not_in_least(tmp_path, capsys):
     assert main([two, "T", "--kit", "sg13g2_xor2_1"]) == 0
     out = capsys.readouterr().out
     assert "| sg13g2_xor2_1 (kit) | X | Metal1 | 0 |" in out
-    assert out.strip().splitlines()[-1] == "access.min_points = 2"
+    assert out.strip().splitlines()[-1] == "min_points = 2"
 
 
 # failures
@@ -278,3 +279,33 @@ def test_kit_inv_nets(tmp_path, tech):
     assert count(kit_inv_with(tmp_path / "y.gds", y_strap), "sg13g2_inv_1", tech) == {"A": 0, "Y": 6}
     a_strap = [("Metal2", (100, 1500, 580, 1900)), ("Via1", (330, 1600, 520, 1790))]
     assert count(kit_inv_with(tmp_path / "a.gds", a_strap), "sg13g2_inv_1", tech) == {"A": 1, "Y": 6}
+
+
+# ports from the netlist
+
+def test_netlist_ports_match_the_pins(tmp_path, capsys):
+    gds = str(two_pins(tmp_path / "pins.gds", 2, 2))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt T A\n+ B VDD VSS\nM1 A B VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    assert main(["--netlist", str(netlist), gds, "T"]) == 0
+    assert last_line(capsys) == "min_points = 2"
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt T A VDD VSS\n.ends\n", "pins that are no port \\['B'\\]"),
+    (".subckt T A B C VDD VSS\n.ends\n", "ports without a pin \\['C'\\]"),
+    (".subckt U A B VDD VSS\n.ends\n", "no subcircuit T"),
+    ("garbled text with no subcircuit\n", "holds no .subckt"),
+])
+def test_netlist_that_disagrees_fails(tmp_path, capsys, text, message):
+    gds = str(two_pins(tmp_path / "pins.gds", 2, 2))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    assert main(["--netlist", str(netlist), gds, "T"]) == 1
+    assert re.search(message, capsys.readouterr().err)
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    gds = str(two_pins(tmp_path / "pins.gds", 2, 2))
+    assert main(["--netlist", str(tmp_path / "absent.spice"), gds, "T"]) == 1
+    assert "not found" in capsys.readouterr().err

@@ -232,6 +232,37 @@ def count(gds, name, tech=None):
     return {pin.name: len(pin.access) for pin in pins(gds, name, tech)}
 
 
+def netlist_ports(path):
+    """{cell: signal ports} of every .subckt in a SPICE netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise AccessError(f"netlist {path} not found")
+    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if len(words) < 2:
+                raise AccessError(f"{path}: a .subckt line names no cell")
+            found[words[1]] = {word for word in words[2:] if "=" not in word} - SUPPLIES
+    if not found:
+        raise AccessError(f"{path} holds no .subckt")
+    return found
+
+
+def check_ports(rows, ports):
+    """Each counted cell must have a pin for exactly the signal ports of its netlist."""
+    for cell, kit, found in rows:
+        if kit:
+            continue
+        if cell not in ports:
+            raise AccessError(f"the netlist has no subcircuit {cell}")
+        drawn = {pin.name for pin in found}
+        if drawn != ports[cell]:
+            missing, extra = sorted(ports[cell] - drawn), sorted(drawn - ports[cell])
+            raise AccessError(f"{cell}: ports without a pin {missing}, pins that are no port {extra}")
+
+
 def table(rows):
     lines = ["| cell | pin | layer | points |", "|---|---|---|---:|"]
     for cell, kit, found in rows:
@@ -247,6 +278,7 @@ def main(argv=None, prog="python -m pivotrail.access"):
     parser.add_argument("--kit", nargs="+", action="extend", default=[], metavar="CELL",
                         help="kit cells from the kit's GDS, reported for comparison only")
     parser.add_argument("--tech-lef", help="by default the kit's sg13g2_tech.lef under PDK_ROOT")
+    parser.add_argument("--netlist", help="SPICE netlist whose subcircuits give the signal ports that must have pins")
     args = parser.parse_args(argv)
     if not args.cells or len(args.cells) % 2:
         parser.error("give one or more pairs of GDS file and cell name")
@@ -257,13 +289,15 @@ def main(argv=None, prog="python -m pivotrail.access"):
         if args.kit:
             kit_gds = kit_path(KIT_GDS)
             rows += [(name, True, pins(kit_gds, name, tech)) for name in args.kit]
+        if args.netlist:
+            check_ports(rows, netlist_ports(args.netlist))
     except AccessError as error:
         print(f"{prog}: error: {error}", file=sys.stderr)
         return 1
 
     print(table(rows))
     print()
-    print(f"access.min_points = {min(len(pin.access) for _, kit, found in rows if not kit for pin in found)}")
+    print(f"min_points = {min(len(pin.access) for _, kit, found in rows if not kit for pin in found)}")
     return 0
 
 

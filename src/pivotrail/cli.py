@@ -10,6 +10,8 @@ from . import generator, template
 ROOT = generator.ROOT
 BUILD = ROOT / "build"
 
+HANDED_ON = ("access", "placement", "protocol", "energy-deck", "characterise", "specify")
+
 
 def cell_names():
     return sorted(path.parent.name for path in generator.CELLS.glob("*/layout.py"))
@@ -55,11 +57,27 @@ def main(argv=None):
     empty.add_argument("--png", default="doc/template.png")
     counting = commands.add_parser("access", help="count pin access points in GDS files")
     counting.add_argument("rest", nargs=argparse.REMAINDER)
+    placing = commands.add_parser("placement", help="rails under the double-height cells of a routed DEF")
+    placing.add_argument("rest", nargs=argparse.REMAINDER)
     protocol = commands.add_parser("protocol", help="run the protocol bench on a netlist")
     protocol.add_argument("rest", nargs=argparse.REMAINDER)
     energy = commands.add_parser("energy-deck", help="write the energy bench of a cell for signoff")
     energy.add_argument("rest", nargs=argparse.REMAINDER)
-    arguments = parser.parse_args(argv)
+    characterising = commands.add_parser("characterise", help="Liberty of the TDPL cells at tt and ss from ngspice")
+    characterising.add_argument("rest", nargs=argparse.REMAINDER)
+    specifying = commands.add_parser("specify", help="Verilog views with specify delays from the tt Liberty")
+    specifying.add_argument("rest", nargs=argparse.REMAINDER)
+    walking = commands.add_parser("vectors", help="the sign-off [[cell]] entries that walk each cell's protocol")
+    walking.add_argument("cells", nargs="*", help="default: every characterised cell")
+
+    # Hand these commands their arguments before argparse sees them. Its REMAINDER refuses a first
+    # word that starts with a dash, as in `characterise --workers 4`.
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv and argv[0] in HANDED_ON:
+        arguments = parser.parse_args(argv[:1])
+        arguments.rest = argv[1:]
+    else:
+        arguments = parser.parse_args(argv)
 
     if arguments.command == "build":
         build(arguments.cells or cell_names(), arguments.kit)
@@ -70,12 +88,28 @@ def main(argv=None):
     elif arguments.command == "access":
         from . import access
         return access.main(arguments.rest, prog="pivotrail access")
+    elif arguments.command == "placement":
+        from . import placement
+        return placement.main(arguments.rest, prog="pivotrail placement")
     elif arguments.command == "protocol":
         from . import protocol as bench
         return bench.main(arguments.rest, prog="pivotrail protocol")
     elif arguments.command == "energy-deck":
         from . import energy
         return energy.deck_main(arguments.rest, prog="pivotrail energy-deck")
+    elif arguments.command == "characterise":
+        from . import characterise
+        return characterise.main(arguments.rest, prog="pivotrail characterise")
+    elif arguments.command == "specify":
+        from . import verilog
+        return verilog.main(arguments.rest, prog="pivotrail specify")
+    elif arguments.command == "vectors":
+        from . import characterise
+        unknown = [name for name in arguments.cells if name not in characterise.GATES]
+        if unknown:
+            parser.error(f"no protocol is known for {', '.join(unknown)}")
+        print("\n\n".join(characterise.vectors_toml(characterise.GATES[name])
+                          for name in arguments.cells or characterise.GATES))
     return 0
 
 

@@ -87,6 +87,33 @@ def abstract(gds, name, verilog):
         if port not in pins:
             raise LefError(f"{name}: port {port} has no pin shape")
 
+    # A signal pin carries every Metal1 and Metal2 shape that its net reaches through Via1, so the
+    # router may join the net's own wires and never takes them for another net's obstruction.
+    drawn = {metal: region(metal).merged() for metal in ("Metal1", "Metal2")}
+    via1 = region("Via1")
+    nets = {}
+    for pin, shapes in pins.items():
+        if pin in SUPPLIES:
+            continue
+        reached = {metal: drawn[metal].interacting(db.Region([box for layer, box in shapes if layer == metal]))
+                   for metal in drawn}
+        while True:
+            grown = {"Metal1": drawn["Metal1"].interacting(via1.interacting(reached["Metal2"])) + reached["Metal1"],
+                     "Metal2": drawn["Metal2"].interacting(via1.interacting(reached["Metal1"])) + reached["Metal2"]}
+            grown = {metal: shapes.merged() for metal, shapes in grown.items()}
+            if all(grown[metal].area() == reached[metal].area() for metal in drawn):
+                break
+            reached = grown
+        nets[pin] = reached
+    for pin, reached in nets.items():
+        for other, shapes in pins.items():
+            if other != pin and any(not reached[layer].interacting(db.Region([box])).is_empty()
+                                    for layer, box in shapes):
+                raise LefError(f"{name}: the metal of pin {pin} reaches pin {other}")
+        pins[pin] = [(metal, box) for metal in drawn for box in rects(reached[metal])]
+        for metal in drawn:
+            pin_metal[metal] = (pin_metal[metal] + reached[metal]).merged()
+
     lines = [f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {um(boundary.width())} BY {um(boundary.height())} ;", "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
     for pin in sorted(pins, key=lambda text: (text in SUPPLIES, list(ports).index(text) if text in ports else 0, text)):

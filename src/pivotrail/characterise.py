@@ -1,0 +1,987 @@
+"""Timing, energy, pin capacitance and leakage of the TDPL cells from ngspice, for the Liberty views."""
+
+import argparse
+import os
+import re
+import resource
+import shlex
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+from queue import Queue
+
+from .protocol import NUMBER, PDK, read_ports
+
+ROOT = Path.cwd()
+BUILD = ROOT / "build"
+
+PINS = ("A", "A_N", "B", "B_N", "EVAL", "DISCHARGE")
+OUTPUTS = ("Y", "Y_N")
+RAILS = ("A", "A_N", "B", "B_N")
+
+
+class CharacteriseError(Exception):
+    """A characterisation that cannot be trusted."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temp: float
+
+    @property
+    def library(self):
+        return f"pivotrail_{self.name}_{self.vdd:.2f}V_{self.temp:g}C".replace(".", "p")
+
+
+CORNERS = {
+    "tt": Corner("tt", "mos_tt", 1.20, 25.0),
+    "ss": Corner("ss", "mos_ss", 1.08, 125.0),
+}
+
+# table index: 20-80 % input slew (ns) and output load (pF)
+SLEWS = (0.01, 0.03, 0.06, 0.12, 0.24)
+LOADS = (0.001, 0.0026, 0.005, 0.01, 0.02)
+
+# Index values must stay inside these, since the settling window and time step are sized for them.
+SLEW_RANGE = (0.005, 0.3)
+LOAD_RANGE = (0.0005, 0.03)
+
+# library thresholds (per cent of the swing)
+DELAY_PCT = 50
+SLEW_LOWER_PCT = 20
+SLEW_UPPER_PCT = 80
+
+# Each vector of a history is held as long as the sign-off tool holds it (2 ns), and is reached by
+# an edge of 50 ps (20-80 %) whose midpoint lies on the step boundary.
+STEP = 2e-9
+QUICK_SLEW = 50e-12
+HISTORY_TMAX = 50e-12
+
+OPTIONS = ".option method=gear reltol=1e-4"
+
+# Table runs end when the output and the supply current have settled after the event, which
+# takes longer for heavier loads and at ss. The time step grows with the load, since the output
+# edges slow down with it.
+EVENT_START = 20e-12
+SETTLE = {"tt": (0.8e-9, 25e-9), "ss": (1.2e-9, 40e-9)}
+TMAX = ((0.003, 5e-12), (0.006, 7.5e-12), (float("inf"), 10e-12))
+
+# the standing current is the mean over the end of the window
+STANDING = 100e-12
+
+# ngspice stops a transient after ten times its nominal count of time points
+POINTS_FACTOR = 10
+
+# a small evaluator for Liberty's Boolean expressions, enough for the functions and whens here
+TOKEN = re.compile(r"\s*(?:(\w+)|(.))")
+
+
+def parse_expression(text):
+    """A tree of ("!", a), ("&", a, b), ("|", a, b), ("^", a, b), pin names, 0 and 1."""
+    tokens = [name or symbol for name, symbol in TOKEN.findall(text) if name or symbol.strip()]
+    tokens.reverse()
+
+    def peek():
+        return tokens[-1] if tokens else ""
+
+    def atom():
+        if not tokens:
+            raise CharacteriseError(f"cannot read the expression {text!r}")
+        token = tokens.pop()
+        if token == "!":
+            return ("!", atom())
+        if token == "(":
+            tree = either()
+            if peek() != ")":
+                raise CharacteriseError(f"cannot read the expression {text!r}")
+            tokens.pop()
+            return tree
+        if re.fullmatch(r"\w+", token):
+            return int(token) if token in ("0", "1") else token
+        raise CharacteriseError(f"cannot read the expression {text!r}")
+
+    def unequal():
+        tree = atom()
+        while peek() == "^":
+            tokens.pop()
+            tree = ("^", tree, atom())
+        return tree
+
+    def both():
+        tree = unequal()
+        while peek() in ("&", "*"):
+            tokens.pop()
+            tree = ("&", tree, unequal())
+        return tree
+
+    def either():
+        tree = both()
+        while peek() in ("|", "+"):
+            tokens.pop()
+            tree = ("|", tree, both())
+        return tree
+
+    tree = either()
+    if tokens:
+        raise CharacteriseError(f"cannot read the expression {text!r}")
+    return tree
+
+
+def evaluate(tree, levels):
+    if isinstance(tree, tuple):
+        parts = [evaluate(part, levels) for part in tree[1:]]
+        if tree[0] == "!":
+            return 1 - parts[0]
+        return {"&": min(parts), "|": max(parts), "^": sum(parts) % 2}[tree[0]]
+    if isinstance(tree, int):
+        return tree
+    if tree not in levels:
+        raise CharacteriseError(f"{tree} is no pin of the cell")
+    return levels[tree]
+
+
+# cells and their protocol sequences
+
+@dataclass(frozen=True)
+class Cycle:
+    """One data cycle: the value of AB, whether the rails arrive before EVAL (early) or after it
+    (late), the order of the two valid rails, and whether all rails are still high when DISCHARGE
+    falls. A recharge cycle leaves the protocol. EVAL falls straight after the evaluation, while
+    DISCHARGE is still low, and the cycle that follows, if any, starts with the rails' return to
+    the spacer."""
+
+    value: tuple
+    early: bool
+    first: str
+    held: bool = False
+    recharge: bool = False
+
+    @property
+    def rails(self):
+        valid = [name if bit else name + "_N" for name, bit in zip(("A", "B"), self.value)]
+        if not self.first.startswith(("A", "B")):
+            raise CharacteriseError(f"cycle {self} must name A or B first")
+        return valid if self.first.startswith("A") else valid[::-1]
+
+
+@dataclass(frozen=True)
+class Gate:
+    name: str
+    functions: dict
+    cycles: tuple
+
+
+# The AND gate's false-rail network is B_N | (A_N & B), so a lone A_N must never arrive while B is
+# still a spacer, or the gate would disagree with its function A_N | B_N until B arrives. Every
+# cycle below brings B in before A_N.
+#
+# The recharge cycles come last and repeat the early evaluations, so that each of their protocol
+# moves has occurred before and only EVAL falling adds side states. Each value of AB is recharged
+# once.
+GATES = {
+    "pvr_tdpl_and2_1": Gate(
+        "pvr_tdpl_and2_1",
+        {"Y": "DISCHARGE | (EVAL & A & B)", "Y_N": "DISCHARGE | (EVAL & (A_N | B_N))"},
+        (
+            Cycle((1, 1), False, "B"),
+            Cycle((1, 1), False, "B"),
+            Cycle((1, 1), False, "A"),
+            Cycle((0, 1), False, "B"),
+            Cycle((1, 0), False, "A", held=True),
+            Cycle((1, 1), True, "A"),
+            Cycle((0, 0), True, "B"),
+            Cycle((0, 1), True, "B"),
+            Cycle((1, 0), True, "A"),
+            Cycle((1, 1), True, "A", recharge=True),
+            Cycle((0, 0), True, "B", recharge=True),
+            Cycle((0, 1), True, "B", recharge=True),
+            Cycle((1, 0), True, "A", recharge=True),
+        ),
+    ),
+    "pvr_tdpl_xor2_1": Gate(
+        "pvr_tdpl_xor2_1",
+        {"Y": "DISCHARGE | (EVAL & ((A & B_N) | (A_N & B)))",
+         "Y_N": "DISCHARGE | (EVAL & ((A & B) | (A_N & B_N)))"},
+        (
+            Cycle((1, 1), False, "A"),
+            Cycle((0, 0), False, "A"),
+            Cycle((0, 1), False, "A"),
+            Cycle((1, 0), False, "A"),
+            Cycle((1, 1), False, "A"),
+            Cycle((0, 0), False, "B"),
+            Cycle((0, 1), False, "B"),
+            Cycle((1, 0), False, "B", held=True),
+            Cycle((1, 1), False, "B"),
+            Cycle((0, 0), True, "A"),
+            Cycle((0, 1), True, "B"),
+            Cycle((1, 0), True, "A"),
+            Cycle((1, 1), True, "B"),
+            Cycle((0, 0), True, "A", recharge=True),
+            Cycle((0, 1), True, "B", recharge=True),
+            Cycle((1, 0), True, "A", recharge=True),
+            Cycle((1, 1), True, "B", recharge=True),
+        ),
+    ),
+}
+
+
+@dataclass(frozen=True)
+class Step:
+    levels: tuple
+    judged: bool
+    cycle: int
+    protocol: bool = True  # False where the move into this step leaves the protocol
+
+    def __getitem__(self, pin):
+        return self.levels[PINS.index(pin)]
+
+    @property
+    def values(self):
+        return dict(zip(PINS, self.levels))
+
+
+# The sign-off tool walks the same sequence as its vectors, and each arc's when lists exactly the
+# states before the arc's edges in it, so the tool and the characteriser time the same side states.
+def sequence(gate):
+    """The vectors of a gate. The first cycle only warms the cell up and is not judged.
+
+    A cycle starts at its charge step, where DISCHARGE falls, and the sequence ends with the
+    charge step that follows its last cycle. A recharge cycle is already in that state when EVAL
+    has fallen, so the cycle after it starts by returning the rails to the spacer.
+    """
+    levels = dict.fromkeys(PINS, 0)
+    steps = []
+
+    def put(cycle, protocol=True, **changes):
+        levels.update(changes)
+        steps.append(Step(tuple(levels[pin] for pin in PINS), cycle > 0, cycle, protocol))
+
+    put(0)
+    for number, cycle in enumerate(gate.cycles):
+        if number and levels["DISCHARGE"]:
+            put(number, DISCHARGE=0)
+        if any(levels[rail] for rail in RAILS):
+            put(number, **dict.fromkeys(RAILS, 0))
+        first, second = cycle.rails
+        if cycle.early:
+            put(number, **{first: 1})
+            put(number, **{second: 1})
+            put(number, EVAL=1)
+        else:
+            put(number, EVAL=1)
+            put(number, **{first: 1})
+            put(number, **{second: 1})
+        if cycle.recharge:
+            put(number, protocol=False, EVAL=0)
+            continue
+        put(number, DISCHARGE=1)
+        put(number, **dict.fromkeys(RAILS, 1))
+        put(number, EVAL=0)
+        if not cycle.held:
+            put(number, **dict.fromkeys(RAILS, 0))
+    if levels["DISCHARGE"]:
+        put(len(gate.cycles), DISCHARGE=0)
+    return steps
+
+
+def outputs(gate, step):
+    trees = {pin: parse_expression(text) for pin, text in gate.functions.items()}
+    return {pin: evaluate(tree, step.values) for pin, tree in trees.items()}
+
+
+@dataclass
+class Change:
+    """The move from steps[index - 1] to steps[index]."""
+
+    index: int
+    before: Step
+    after: Step
+    moved: tuple
+    levels: tuple  # output levels before and after, as ({pin: level}, {pin: level})
+
+    def switched(self):
+        return [pin for pin in OUTPUTS if self.levels[0][pin] != self.levels[1][pin]]
+
+    @property
+    def protocol(self):
+        return self.after.protocol
+
+
+def changes(gate, steps):
+    """Each judged move once, where it first occurs, as the sign-off tool takes them."""
+    found, seen = [], set()
+    for index in range(1, len(steps)):
+        before, after = steps[index - 1], steps[index]
+        if not before.judged or (before.levels, after.levels) in seen:
+            continue
+        seen.add((before.levels, after.levels))
+        moved = tuple(pin for pin in PINS if before[pin] != after[pin])
+        found.append(Change(index, before, after, moved, (outputs(gate, before), outputs(gate, after))))
+    return found
+
+
+@dataclass
+class Arc:
+    """A timing arc: output pin, related pin, output edge (1 rise, 0 fall) and its side states."""
+
+    pin: str
+    related: str
+    edge: int
+    states: list = field(default_factory=list)
+
+    @property
+    def when(self):
+        return when_of([change.before for change in self.states], self.related)
+
+
+def literal(pin, level):
+    return pin if level else "!" + pin
+
+
+def when_of(states, related):
+    """The side states as a sum of products over every pin but the related one, with the literals
+    that all products share written once in front."""
+    terms = []
+    for state in states:
+        term = tuple(literal(pin, state[pin]) for pin in PINS if pin != related)
+        if term not in terms:
+            terms.append(term)
+    common = [word for word in terms[0] if all(word in term for term in terms)]
+    rest = [[word for word in term if word not in common] for term in terms]
+    if len(terms) == 1:
+        return " & ".join(common)
+    either = " | ".join(f"({' & '.join(term)})" for term in rest)
+    return " & ".join(common + [f"({either})"]) if common else either
+
+
+def arcs(gate, steps=None):
+    """The arcs that the protocol sequence shows, each with the changes that make its edge."""
+    found = {}
+    for change in changes(gate, steps or sequence(gate)):
+        switched = change.switched()
+        if switched and len(change.moved) != 1:
+            raise CharacteriseError(f"{gate.name}: step {change.index} moves {' '.join(change.moved)} "
+                                    f"together and switches {' '.join(switched)}; an arc has one related pin")
+        for pin in switched:
+            related, edge = change.moved[0], change.levels[1][pin]
+            if change.after[related] != edge:
+                raise CharacteriseError(f"{gate.name}: {pin} {'rises' if edge else 'falls'} as {related} "
+                                        f"{'falls' if edge else 'rises'} at step {change.index}, "
+                                        "which a positive-unate arc cannot describe")
+            found.setdefault((pin, related, edge), Arc(pin, related, edge)).states.append(change)
+    return sorted(found.values(), key=lambda arc: (OUTPUTS.index(arc.pin), PINS.index(arc.related), -arc.edge))
+
+
+def emptying(step):
+    """A discharge step with every rail high, which empties the pull-down network."""
+    return step["EVAL"] and step["DISCHARGE"] and all(step[rail] for rail in RAILS)
+
+
+def history(steps, change):
+    """The vectors from the start of the last earlier cycle that empties the pull-down network up
+    to the change's state before. That is the cycle before the change's, unless recharge cycles
+    lie between them."""
+    cycle = change.before.cycle
+    emptied = [step.cycle for step in steps[:change.index] if step.cycle < cycle and emptying(step)]
+    start = next(index for index, step in enumerate(steps) if step.cycle == max(emptied, default=0))
+    return steps[start:change.index]
+
+
+# The sign-off tool's own walk through the inputs keeps to these: a pair's rails are both high only
+# while DISCHARGE is high or EVAL is low, and no input falls while EVAL is high.
+LEGAL = "DISCHARGE | !EVAL | !(A & A_N) & !(B & B_N)"
+PRECHARGE = "!EVAL"
+
+
+def vectors_toml(gate):
+    """The [[cell]] settings that let the sign-off tool walk the protocol sequence."""
+    rows = []
+    for step in sequence(gate):
+        words = " ".join(f"{pin}={step[pin]}" for pin in PINS)
+        rows.append(f'  "{"" if step.judged else "? "}{words}",')
+    return "\n".join([
+        "[[cell]]",
+        f'name = "{gate.name}"',
+        f'legal = "{LEGAL}"',
+        f'precharge = "{PRECHARGE}"',
+        "vectors = [",
+        *rows,
+        "]",
+    ])
+
+
+# leakage states: charge with spacer inputs, evaluated, discharge with every rail high, release
+def leakage_states(gate, steps):
+    evaluated = next(change for change in changes(gate, steps)
+                     if change.moved == ("DISCHARGE",) and change.after["DISCHARGE"] and "Y" not in change.switched())
+    wanted = [
+        lambda step: not step["EVAL"] and not step["DISCHARGE"] and not any(step[rail] for rail in RAILS),
+        lambda step: step.levels == evaluated.before.levels,
+        lambda step: step["EVAL"] and step["DISCHARGE"] and all(step[rail] for rail in RAILS),
+        lambda step: not step["EVAL"] and step["DISCHARGE"] and not any(step[rail] for rail in RAILS),
+    ]
+    found = []
+    for test in wanted:
+        change = next((change for change in changes(gate, steps) if test(change.before)), None)
+        if change is None:
+            raise CharacteriseError(f"{gate.name}: the protocol sequence never rests in a leakage state")
+        found.append(change)
+    return found
+
+
+# grid
+
+@dataclass(frozen=True)
+class Grid:
+    slews: tuple = SLEWS
+    loads: tuple = LOADS
+
+    def __post_init__(self):
+        for name, index, (low, high) in (("slew", self.slews, SLEW_RANGE), ("load", self.loads, LOAD_RANGE)):
+            if len(index) < 2 or any(later <= earlier for earlier, later in zip(index, index[1:])):
+                raise CharacteriseError(f"the {name} index {index} must rise, with two or more points")
+            outside = [value for value in index if not low <= value <= high]
+            if outside:
+                raise CharacteriseError(f"the {name} index holds {outside[0]:g}, outside {low:g} to {high:g}")
+
+    @property
+    def points(self):
+        return [(slew, load) for slew in self.slews for load in self.loads]
+
+
+def stop_time(corner, slew, load):
+    """End (s) of a table run whose event starts at EVENT_START, for a slew (ns) and load (pF)."""
+    base, per_pf = SETTLE[corner.name]
+    return EVENT_START + ramp(slew) + base + per_pf * load
+
+
+def time_step(load):
+    """Largest time step (s) of a table run at this load (pF)."""
+    return next(step for heaviest, step in TMAX if load <= heaviest)
+
+
+def ramp(slew_ns):
+    """Full-swing time (s) of a straight ramp with this 20-80 % slew (ns)."""
+    return slew_ns * 1e-9 * 100 / (SLEW_UPPER_PCT - SLEW_LOWER_PCT)
+
+
+# decks
+
+@dataclass
+class Bench:
+    """Simulations of one cell at one corner that share their sessions: the states of one event
+    (a related pin's edge), or the leakage states."""
+
+    gate: Gate
+    corner: Corner
+    netlist: Path
+    name: str
+    states: list
+    event: tuple = None  # (related pin, edge), None for leakage
+    grid: Grid = field(default_factory=Grid)
+
+    @property
+    def stem(self):
+        return f"{self.gate.name}.{self.corner.name}.{self.name}"
+
+    def ports(self):
+        return read_ports(self.netlist, self.gate.name)
+
+    def header(self, folder, title):
+        include = os.path.relpath(self.netlist.resolve(), Path(folder).resolve())
+        return [
+            f"* {self.gate.name} {title}, {self.corner.name}, {self.corner.vdd:.2f} V, {self.corner.temp:g} C",
+            f".lib cornerMOSlv.lib {self.corner.section}",
+            f".include {include}",
+            f".temp {self.corner.temp:g}",
+            OPTIONS,
+            "",
+        ]
+
+    def instance(self, at, sources, load):
+        """One copy of the cell with its own sources, supply and loads."""
+        vdd = self.corner.vdd
+        nodes = {"VSS": "0"} | {port: f"s{at}_{port.lower()}" for port in self.ports() if port != "VSS"}
+        lines = [f"v{at}_vdd {nodes['VDD']} 0 {vdd:g}"]
+        for pin in PINS:
+            lines.append(f"v{at}_{pin.lower()} {nodes[pin]} 0 {sources[pin]}")
+        for pin in OUTPUTS:
+            lines.append(f"c{at}_{pin.lower()} {nodes[pin]} 0 {load:g}p")
+        lines.append(f"x{at} {' '.join(nodes[port] for port in self.ports())} {self.gate.name}")
+        return lines
+
+    def history_deck(self, folder):
+        """Walk each state's history on a copy of its own, and write every node's voltage at the end."""
+        paths = [[step.values for step in history(sequence(self.gate), change)] for change in self.states]
+        length = max(len(path) for path in paths)
+        tstop = length * STEP
+        lines = self.header(folder, f"{self.name} history")
+        for at, path in enumerate(paths):
+            # shorter histories hold their first vector longer, so that all end together
+            path = [path[0]] * (length - len(path)) + path
+            sources = {pin: pwl([vector[pin] for vector in path], self.corner.vdd) for pin in PINS}
+            lines += [f"* state {at}", *self.instance(at, sources, self.grid.loads[0]), ""]
+        lines += control([
+            *transient(tstop, HISTORY_TMAX, "tend"),
+            f"wrnodev {self.stem}.ic",
+        ])
+        return "\n".join(lines)
+
+    def table_deck(self, folder, start):
+        """From each state, the event at every table point. start holds the .ic lines of the history."""
+        vdd = self.corner.vdd
+        related, edge = self.event
+        lines = self.header(folder, f"{related} {'rise' if edge else 'fall'} over the table")
+        for at, change in enumerate(self.states):
+            sources = {pin: f"{change.before[pin] * vdd:g}" for pin in PINS}
+            sources[related] = f"pwl(0 {(1 - edge) * vdd:g} 1 {(1 - edge) * vdd:g})"
+            lines += [f"* state {at}", *self.instance(at, sources, self.grid.loads[0]), ""]
+        lines += start + [""]
+
+        body = []
+        for number, (slew, load) in enumerate(self.grid.points):
+            stop = stop_time(self.corner, slew, load)
+            for at in range(len(self.states)):
+                low, high = (1 - edge) * vdd, edge * vdd
+                points = f"0 {low:g} {EVENT_START:.6g} {low:g} {EVENT_START + ramp(slew):.6g} {high:g}"
+                body.append(f"alter @v{at}_{related.lower()}[pwl] = [ {points} ]")
+                body += [f"alter c{at}_{pin.lower()} = {load * 1e-12:.6g}" for pin in OUTPUTS]
+            body += transient(stop, time_step(load), f"tend_{number}")
+            for at, change in enumerate(self.states):
+                body += self.measures(at, change, number, stop)
+            body.append("destroy all")
+        lines += control(body)
+        return "\n".join(lines)
+
+    def measures(self, at, change, number, stop):
+        vdd, (related, edge) = self.corner.vdd, self.event
+        source = f"v(s{at}_{related.lower()})"
+        way = "rise" if edge else "fall"
+        lines = []
+        for pin in change.switched():
+            node = f"v(s{at}_{pin.lower()})"
+            turn = "rise" if change.levels[1][pin] else "fall"
+            first, last = (SLEW_LOWER_PCT, SLEW_UPPER_PCT) if turn == "rise" else (SLEW_UPPER_PCT, SLEW_LOWER_PCT)
+            name = f"{at}_{pin.lower()}_{number}"
+            lines += [
+                f"meas tran d_{name} trig {source} val={vdd * DELAY_PCT / 100:.6g} {way}=1 "
+                f"targ {node} val={vdd * DELAY_PCT / 100:.6g} {turn}=1 td={EVENT_START:.6g}",
+                f"meas tran t_{name} trig {node} val={vdd * first / 100:.6g} {turn}=1 td={EVENT_START:.6g} "
+                f"targ {node} val={vdd * last / 100:.6g} {turn}=1 td={EVENT_START:.6g}",
+            ]
+        name = f"{at}_{number}"
+        lines += [
+            f"meas tran q_{name} integ i(v{at}_vdd) from={EVENT_START:.6g} to={stop:.6g}",
+            f"meas tran i_{name} avg i(v{at}_vdd) from={stop - STANDING:.6g} to={stop:.6g}",
+            f"meas tran c_{name} integ i(v{at}_{related.lower()}) from={EVENT_START:.6g} to={stop:.6g}",
+        ]
+        return lines
+
+    def wanted(self):
+        names = []
+        for number in range(len(self.grid.points)):
+            names.append(f"tend_{number}")
+            for at, change in enumerate(self.states):
+                names += [f"{kind}_{at}_{pin.lower()}_{number}" for pin in change.switched() for kind in "dt"]
+                names += [f"{kind}_{at}_{number}" for kind in "qic"]
+        return names
+
+    def leakage_deck(self, folder, start):
+        """The DC operating point of each state, starting from its node voltages after the history."""
+        lines = self.header(folder, "leakage")
+        for at, change in enumerate(self.states):
+            sources = {pin: f"{change.before[pin] * self.corner.vdd:g}" for pin in PINS}
+            lines += [f"* state {at}", *self.instance(at, sources, self.grid.loads[0]), ""]
+        lines += [ic.replace(".ic ", ".nodeset ", 1) for ic in start] + [""]
+        body = ["op"]
+        for at in range(len(self.states)):
+            body += [f"let leak_{at} = -i(v{at}_vdd)", f"print leak_{at}"]
+        lines += control(body)
+        return "\n".join(lines)
+
+
+def pwl(levels, vdd):
+    """PWL source text for a pin that holds levels[k] during step k, each change crossing the
+    midpoint on the step boundary."""
+    width = ramp(QUICK_SLEW * 1e9)
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            points += [(index * STEP - width / 2, levels[index - 1]), (index * STEP + width / 2, levels[index])]
+    return "pwl(" + " ".join(f"{time:.6g} {level * vdd:g}" for time, level in points) + ")"
+
+
+def transient(stop, tmax, name):
+    """A transient that stops after ten times its nominal count of time points, then says where it ended."""
+    return [
+        f"stop after {POINTS_FACTOR * round(stop / tmax)}",
+        f"tran {tmax / 10:.6g} {stop:.6g} 0 {tmax:.6g}",
+        f"let {name} = time[length(time) - 1]",
+        f"print {name}",
+        "delete all",
+    ]
+
+
+def control(body):
+    return [".control", "set num_threads=1", *body, "quit", ".endc", ".end", ""]
+
+
+# running and reading ngspice
+
+PROBLEM = re.compile(r"\berror\b|interrupted|too small|failed|singular|aborted|no convergence", re.I)
+VALUE = re.compile(rf"(\w+)\s*=\s*({NUMBER})((?:\s+(?:targ|trig|from|to|at)=\s*{NUMBER})*)\s*")
+IC_LINE = re.compile(rf"\.ic\s+v\(([\w.#]+)\)\s*=\s*({NUMBER})\s*")
+
+
+def parse_values(text, names):
+    """{name: value} of the listed names from an ngspice log. A problem line, an unparsed line of
+    a listed name, a name given twice or a missing name fails."""
+    problems = [line.strip() for line in text.splitlines() if PROBLEM.search(line)]
+    if problems:
+        raise CharacteriseError(f"ngspice reported: {problems[0]}")
+    wanted, found = set(names), {}
+    for line in text.splitlines():
+        name = line.split("=", 1)[0].strip()
+        if name not in wanted:
+            continue
+        match = VALUE.fullmatch(line.strip())
+        if not match:
+            raise CharacteriseError(f"unparsed line: {line.strip()}")
+        if name in found:
+            raise CharacteriseError(f"{name} reported twice")
+        found[name] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        more = f" and {len(missing) - 1} more" if len(missing) > 1 else ""
+        raise CharacteriseError(f"ngspice gave no {missing[0]}{more}")
+    return found
+
+
+def parse_ic(text):
+    """The .ic lines that wrnodev writes, checked line by line."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        if not IC_LINE.fullmatch(line.strip()):
+            raise CharacteriseError(f"unparsed node voltage: {line.strip()}")
+        lines.append(line.strip())
+    if not lines:
+        raise CharacteriseError("ngspice wrote no node voltages")
+    return lines
+
+
+def spiceinit():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CharacteriseError("PDK_ROOT is not set")
+    path = Path(pdk_root) / PDK / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise CharacteriseError(f"no .spiceinit in the kit at {path.parent}")
+    return path
+
+
+def run_ngspice(folder, name, deck):
+    """Run one deck in a worker's folder and return its log."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise CharacteriseError("ngspice is not on PATH")
+    folder = Path(folder)
+    if not (folder / ".spiceinit").is_file():
+        shutil.copyfile(spiceinit(), folder / ".spiceinit")
+    (folder / f"{name}.cir").write_text(deck)
+    done = subprocess.run([ngspice, "-b", f"{name}.cir"], cwd=folder, env=dict(os.environ, PDK=PDK),
+                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True, errors="replace")
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout)
+    if done.returncode != 0:
+        raise CharacteriseError(f"ngspice exited with {done.returncode}, see {log}")
+    return done.stdout
+
+
+def check_ends(found, stops):
+    for name, stop in stops.items():
+        if found[name] < stop * (1 - 1e-6):
+            raise CharacteriseError(f"a transient ended at {found[name]:.4g} s, before {stop:.4g} s")
+
+
+def run_history(bench, folder):
+    paths = [history(sequence(bench.gate), change) for change in bench.states]
+    stop = max(len(path) for path in paths) * STEP
+    log = run_ngspice(folder, f"{bench.stem}.history", bench.history_deck(folder))
+    try:
+        check_ends(parse_values(log, ["tend"]), {"tend": stop})
+        ic = Path(folder) / f"{bench.stem}.ic"
+        if not ic.is_file():
+            raise CharacteriseError("ngspice wrote no node voltages")
+        return parse_ic(ic.read_text())
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{error} (see {Path(folder) / bench.stem}.history.log)") from None
+
+
+def run_bench(bench, folder):
+    """The parsed figures of a bench: {name: value}."""
+    start = run_history(bench, folder)
+    if bench.event is None:
+        log = run_ngspice(folder, f"{bench.stem}.op", bench.leakage_deck(folder, start))
+        names = [f"leak_{at}" for at in range(len(bench.states))]
+        try:
+            return parse_values(log, names)
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{error} (see {Path(folder) / bench.stem}.op.log)") from None
+    log = run_ngspice(folder, f"{bench.stem}.table", bench.table_deck(folder, start))
+    try:
+        found = parse_values(log, bench.wanted())
+        check_ends(found, {f"tend_{number}": stop_time(bench.corner, slew, load)
+                           for number, (slew, load) in enumerate(bench.grid.points)})
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{error} (see {Path(folder) / bench.stem}.table.log)") from None
+    return found
+
+
+def run_all(benches, workers, root):
+    """Run the benches side by side, each worker in a run folder of its own."""
+    folders = Queue()
+    for number in range(workers):
+        folder = Path(root) / f"worker{number}"
+        folder.mkdir(parents=True, exist_ok=True)
+        folders.put(folder)
+
+    def one(bench):
+        folder = folders.get()
+        try:
+            return run_bench(bench, folder)
+        finally:
+            folders.put(folder)
+
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(one, benches))
+
+
+# from figures to Liberty data
+
+@dataclass
+class Table:
+    """Values over the grid, indexed [slew][load], in ns or pJ."""
+
+    grid: Grid
+    values: list
+
+    def at(self, slew, load):
+        """Interpolate inside the index. A point outside it is refused, not extrapolated."""
+        for name, value, index in (("slew", slew, self.grid.slews), ("load", load, self.grid.loads)):
+            if not index[0] <= value <= index[-1]:
+                raise CharacteriseError(f"{name} {value:g} lies outside the table's "
+                                        f"{index[0]:g} to {index[-1]:g}")
+
+        def bracket(index, value):
+            if value == index[-1]:
+                return len(index) - 2, 1.0
+            low = max(k for k in range(len(index) - 1) if index[k] <= value)
+            return low, (value - index[low]) / (index[low + 1] - index[low])
+
+        (row, across), (column, down) = bracket(self.grid.slews, slew), bracket(self.grid.loads, load)
+        corners = [[self.values[row + i][column + j] for j in (0, 1)] for i in (0, 1)]
+        upper = corners[0][0] + (corners[0][1] - corners[0][0]) * down
+        lower = corners[1][0] + (corners[1][1] - corners[1][0]) * down
+        return upper + (lower - upper) * across
+
+
+@dataclass
+class ArcResult:
+    arc: Arc
+    delay: Table
+    transition: Table
+    energy: Table
+
+
+def slowest_state(delays):
+    """Index of the largest delay. Equal delays keep the first."""
+    if not delays:
+        raise CharacteriseError("no side state to choose from")
+    return max(range(len(delays)), key=lambda at: (delays[at], -at))
+
+
+def arc_results(gate, bench, found):
+    """Delay, transition and energy tables of the arcs of one event bench."""
+    related, edge = bench.event
+    grid = bench.grid
+    results = []
+    for arc in arcs(gate):
+        if (arc.related, arc.states[0].after[arc.related]) != (related, edge):
+            continue
+        positions = [bench.states.index(change) for change in arc.states]
+        delay, transition, energy = [], [], []
+        for row, slew in enumerate(grid.slews):
+            delay.append([])
+            transition.append([])
+            energy.append([])
+            for column, load in enumerate(grid.loads):
+                number = row * len(grid.loads) + column
+                times = [found[f"d_{at}_{arc.pin.lower()}_{number}"] for at in positions]
+                pick = slowest_state(times)
+                at = positions[pick]
+                delay[-1].append(times[pick] * 1e9)
+                transition[-1].append(found[f"t_{at}_{arc.pin.lower()}_{number}"] * 1e9)
+                shares = [internal_energy(bench, found, position, number, load) for position in positions]
+                energy[-1].append(sum(shares) / len(shares) * 1e12)
+        results.append(ArcResult(arc, Table(grid, delay), Table(grid, transition), Table(grid, energy)))
+    return results
+
+
+def event_energy(bench, found, at, number):
+    """Energy (J) that the supply gives over the event window, less the standing current's."""
+    slew, load = bench.grid.points[number]
+    window = stop_time(bench.corner, slew, load) - EVENT_START
+    charge = -found[f"q_{at}_{number}"] + found[f"i_{at}_{number}"] * window
+    return bench.corner.vdd * charge
+
+
+def internal_energy(bench, found, at, number, load):
+    """The event's energy less the CV^2 that the supply puts into each rising output's load.
+
+    An event that switches both outputs (DISCHARGE falling) is shared between them, so that a power
+    tool that adds up the outputs' tables counts it once.
+    """
+    change = bench.states[at]
+    switched = change.switched()
+    rising = [pin for pin in switched if change.levels[1][pin]]
+    load_energy = len(rising) * load * 1e-12 * bench.corner.vdd ** 2
+    return (event_energy(bench, found, at, number) - load_energy) / len(switched)
+
+
+def pin_charge(bench, found, slew, load):
+    """Charge (C) that the related pin's source gives over its edge, as the mean over the states."""
+    number = bench.grid.points.index((slew, load))
+    return sum(abs(found[f"c_{at}_{number}"]) for at in range(len(bench.states))) / len(bench.states)
+
+
+@dataclass
+class CellResult:
+    gate: Gate
+    corner: Corner
+    area: float
+    arcs: list
+    capacitance: dict  # pF
+    leakage: list  # [(when, nW)]
+
+
+def capacitance_point(grid):
+    """The table point at which pin capacitance is taken: the slew nearest 50 ps, the lightest load."""
+    return min(grid.slews, key=lambda slew: abs(slew - QUICK_SLEW * 1e9)), grid.loads[0]
+
+
+def cell_area(name, lef):
+    pattern = rf"MACRO\s+{re.escape(name)}\b.*?\bSIZE\s+({NUMBER})\s+BY\s+({NUMBER})"
+    match = re.search(pattern, lef.read_text(), re.S)
+    if not match:
+        raise CharacteriseError(f"{lef} gives no SIZE for {name}")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def netlist_path(name):
+    path = BUILD / "extracted" / f"{name}.spice"
+    if not path.is_file():
+        raise CharacteriseError(f"no extracted netlist at {path.relative_to(ROOT)}; "
+                                f"run `signoff extract <config> {name}` first")
+    return path
+
+
+def benches(gate, corner, netlist, grid=None):
+    """The event benches of a cell, then its leakage bench."""
+    grid = grid or Grid()
+    steps = sequence(gate)
+    events = {}
+    for arc in arcs(gate, steps):
+        key = (arc.related, arc.states[0].after[arc.related])
+        events.setdefault(key, [])
+        events[key] += [change for change in arc.states if change not in events[key]]
+    found = []
+    for (related, edge), states in events.items():
+        name = f"{related.lower()}_{'rise' if edge else 'fall'}"
+        found.append(Bench(gate, corner, netlist, name, states, (related, edge), grid))
+    found.append(Bench(gate, corner, netlist, "leakage", leakage_states(gate, steps), None, grid))
+    return found
+
+
+def characterise(names, corner, workers, root=None):
+    """The results of each named cell at one corner."""
+    root = Path(root or BUILD / "char")
+    plans = []
+    for name in names:
+        if name not in GATES:
+            raise CharacteriseError(f"no protocol is known for {name}; known cells: {', '.join(GATES)}")
+        lef = BUILD / "lef" / f"{name}.lef"
+        if not lef.is_file():
+            raise CharacteriseError(f"no LEF at {lef.relative_to(ROOT)}; run `pivotrail build {name}` first")
+        plans.append((GATES[name], netlist_path(name), cell_area(name, lef)))
+
+    every = [(gate, bench) for gate, netlist, _ in plans for bench in benches(gate, corner, netlist)]
+    figures = run_all([bench for _, bench in every], workers, root / corner.name)
+
+    results = []
+    for gate, _, area in plans:
+        mine = [(bench, found) for (owner, bench), found in zip(every, figures) if owner is gate]
+        arc_list, capacitance, leakage = [], {}, []
+        for bench, found in mine:
+            if bench.event is None:
+                for at, change in enumerate(bench.states):
+                    leakage.append((when_of([change.before], None), found[f"leak_{at}"] * corner.vdd * 1e9))
+                continue
+            arc_list += arc_results(gate, bench, found)
+            point = capacitance_point(bench.grid)
+            farads = pin_charge(bench, found, *point) / corner.vdd
+            capacitance.setdefault(bench.event[0], []).append(farads * 1e12)
+        capacitance = {pin: sum(values) / len(values) for pin, values in capacitance.items()}
+        missing = [pin for pin in PINS if pin not in capacitance]
+        if missing:
+            raise CharacteriseError(f"{gate.name}: no event moves {', '.join(missing)}, so it has no capacitance")
+        results.append(CellResult(gate, corner, area, arc_list, capacitance, leakage))
+    return results
+
+
+def main(argv=None, prog="python -m pivotrail.characterise"):
+    from . import liberty
+
+    parser = argparse.ArgumentParser(prog=prog, description="Characterise TDPL cells in ngspice "
+                                     "and write one Liberty library per corner.")
+    parser.add_argument("cells", nargs="*", help=f"default: {' '.join(GATES)}")
+    parser.add_argument("--corner", action="append", choices=sorted(CORNERS),
+                        help="repeat for several; default: every corner")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--out", default=str(BUILD / "lib"))
+    args = parser.parse_args(argv)
+    if args.workers < 1:
+        parser.error("--workers must be 1 or more")
+
+    command = " ".join([prog, shlex.join(sys.argv[1:] if argv is None else argv)]).strip()
+    names = args.cells or list(GATES)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in args.corner or list(CORNERS):
+        corner = CORNERS[name]
+        wall, before = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            results = characterise(names, corner, args.workers)
+        except CharacteriseError as error:
+            print(f"{prog}: {corner.name}: {error}", file=sys.stderr)
+            return 1
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        path = out / f"{corner.library}.lib"
+        path.write_text(liberty.library_text(results, corner, command))
+        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        print(f"{corner.name}: wrote {path} with {len(results)} cells, "
+              f"{time.time() - wall:.1f} s wall, {cpu:.1f} s ngspice CPU, {args.workers} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -16,9 +16,12 @@ make         # build every cell and sign it off
 make test    # run the unit tests and the whole sign-off
 ```
 
-`make` creates the Python venv in `.venv`, writes the GDS and LEF views to `build/` and runs
-`signoff run signoff/central.toml`. `make test` runs the unit tests first and prints
-`signoff/pending` at the end, even when an earlier stage has failed. Every stage logs one line
+`make` creates the Python venv in `.venv`, writes the GDS and LEF views to `build/`,
+characterises the TDPL gates from the netlists that `signoff extract` writes (Liberty at tt and
+ss in `build/lib/`, Verilog with specify delays in `build/verilog/`) and runs
+`signoff run signoff/central.toml`. The committed copies of the views are in `views/`, and the
+sign-off compares them with the rebuilt ones. `make test` builds and characterises, runs the unit
+tests, signs off and prints `signoff/pending` at the end, even when an earlier stage has failed. Every stage logs one line
 with its wall and CPU time, so a slow stage is easy to find in a CI log. `make clean` removes
 `build/`.
 
@@ -38,13 +41,15 @@ Only a last line `SIGNOFF PASS` from `signoff run` means the library is signed o
 | KLayout | 0.30 | PATH |
 | Magic | 8.3 | PATH |
 | Netgen | 1.5 | PATH |
+| OpenSTA (`sta`) | | PATH (a unit test reads the Liberty views with it) |
+| OpenROAD, Yosys | | PATH |
 | OpenROAD-flow-scripts | | `$FLOW_HOME` |
 | IHP SG13G2 PDK | | `$PDK_ROOT/ihp-sg13g2` |
 | Python | 3.12 | PATH or pyenv |
 | uv | | PATH, else installed from PyPI into `.venv-uv` |
 
-The venv holds gdsfactory 9.51, gplugins 2.1 (with sax), pdk-schema and scikit-rf, as listed in
-`pyproject.toml`. ihp-gdsfactory 2.0.1 is installed after them with `--no-deps`, because it also
+The venv holds gdsfactory 9.51, gplugins 2.1 (with sax), pdk-schema, scikit-rf and
+liberty-parser (which writes the Liberty views), as listed in `pyproject.toml`. ihp-gdsfactory 2.0.1 is installed after them with `--no-deps`, because it also
 requires gdsfactoryplus, which we do not use and cannot install.
 
 uv never downloads an interpreter here. It takes `python3.12` from PATH, or asks pyenv for its
