@@ -63,3 +63,17 @@ def test_garbled_gds_is_refused(tmp_path):
     verilog.write_text("module pvr_probe_1 (A);\n  input A;\nendmodule\n")
     with pytest.raises(RuntimeError):
         lef.abstract(gds, "pvr_probe_1", verilog)
+
+
+def test_ports_in_comments_are_not_read(tmp_path):
+    model = tmp_path / "pvr_probe_1.v"
+    model.write_text("// one output moves per\n// edge, and no input is read here\n/* output Z; */\n"
+                     "module pvr_probe_1 (A, Y);\n  input A;\n  output reg Y;\nendmodule\n")
+    assert lef.directions(model) == {"A": "INPUT", "Y": "OUTPUT"}
+
+
+def test_model_without_ports_is_refused(tmp_path):
+    model = tmp_path / "pvr_probe_1.v"
+    model.write_text("// input A;\nmodule pvr_probe_1;\nendmodule\n")
+    with pytest.raises(lef.LefError, match="declares no ports"):
+        lef.directions(model)

@@ -15,9 +15,9 @@ class LefError(ValueError):
 
 def directions(verilog):
     """{port: INPUT or OUTPUT} from a Verilog model's declarations."""
-    text = Path(verilog).read_text()
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", Path(verilog).read_text(), flags=re.S)
     found = {}
-    for kind, names in re.findall(r"\b(input|output|inout)\b\s+(?:wire\s+)?([^;]+);", text):
+    for kind, names in re.findall(r"\b(input|output|inout)\b\s+(?:wire\s+|reg\s+)?([^;]+);", text):
         for name in names.replace(" ", "").split(","):
             if name:
                 found[name] = kind.upper()

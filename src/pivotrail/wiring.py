@@ -277,14 +277,30 @@ def regions(layout, layer):
 
 
 def fill_notches(layout, layer):
-    """Fill every gap narrower than the spacing between pieces of one net."""
+    """Fill every gap narrower than the spacing between pieces of one net.
+
+    Two pads on neighbouring columns that overlap a little in height are joined only through
+    that overlap, so a neck narrower than the layer's width is widened about its middle.
+    """
     half = RULES[f"{layer}.space"] // 2 + 5
+    width = RULES[f"{layer}.width"]
     added = []
     for net, region in regions(layout, layer).items():
         fillers = (region.sized(half).sized(-half) - region).decompose_trapezoids_to_region()
         for polygon in fillers.each():
             box = polygon.bbox()
             added.append(layout.add(layer, box.left, box.bottom, box.right, box.top, net))
+        for pair in (region + fillers).merged().width_check(width).each():
+            box = pair.bbox()
+            x0, y0 = box.left // GRID * GRID, box.bottom // GRID * GRID
+            x1, y1 = -(-box.right // GRID) * GRID, -(-box.top // GRID) * GRID
+            if x1 - x0 < width:
+                x0 = (x0 + x1 - width) // (2 * GRID) * GRID
+                x1 = x0 + width
+            if y1 - y0 < width:
+                y0 = (y0 + y1 - width) // (2 * GRID) * GRID
+                y1 = y0 + width
+            added.append(layout.add(layer, x0, y0, x1, y1, net))
     return added
 
 

@@ -1,0 +1,264 @@
+"""Tests of the phase-order bench of pvr_phase3_1."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pivotrail import phase
+from pivotrail.phase import COLUMNS, EDGES, STEPS, PhaseError, analyse, read_data, successor
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+BENCH = ROOT / "benches" / "phase3.sp"
+VDD = 1.2
+PERIOD = 4e-9
+DELAY = 500e-12
+RAMP = 200e-12
+SAMPLE = 10e-12
+
+
+def gray_moves(edges=EDGES):
+    """The output that moves on each CLK edge, with its new level, as the sequence says."""
+    moves, state = [], STEPS[0]
+    for _ in range(edges):
+        after = successor(state)
+        moves.append([(name, after[index]) for index, name in enumerate(phase.OUTPUTS) if after[index] != state[index]])
+        state = after
+    return moves
+
+
+def ramp(time, points):
+    """A piecewise linear waveform through (time, level) points, held before and after."""
+    moments, levels = zip(*points)
+    return np.interp(time, moments, levels)
+
+
+def waveform(moves, vdd=VDD, delays=None, ramps=None, edges=EDGES, start=(0, 0), extra=()):
+    """A run as the deck writes it: CLK, RESET_N and both outputs on a 10 ps grid.
+
+    moves[k] lists (output, level) for CLK edge k, each starting delays[k] after the edge's
+    50 % time and taking ramps[k]; extra adds (output, time, peak) pulses of 2 RAMP."""
+    stop = phase.FIRST_EDGE + (edges - 0.25) * PERIOD
+    time = np.arange(0, stop + SAMPLE / 2, SAMPLE)
+    clocks = [phase.FIRST_EDGE + phase.CLOCK_EDGE / 2 + k * PERIOD for k in range(edges)]
+
+    clock = np.zeros_like(time)
+    for moment in clocks:
+        clock = np.maximum(clock, ramp(time, [(moment - 50e-12, 0), (moment + 50e-12, vdd),
+                                              (moment + PERIOD / 2 - 50e-12, vdd),
+                                              (moment + PERIOD / 2 + 50e-12, 0)]))
+    reset = ramp(time, [(phase.RELEASE, 0), (phase.RELEASE + phase.CLOCK_EDGE, vdd)])
+
+    outputs = {}
+    for index, name in enumerate(phase.OUTPUTS):
+        points, value = [(0, start[index] * vdd)], start[index]
+        for k, changes in enumerate(moves):
+            for output, new in changes:
+                if output == name:
+                    at = clocks[k] + (delays[k] if delays else DELAY)
+                    points += [(at, value * vdd), (at + (ramps[k] if ramps else RAMP), new * vdd)]
+                    value = new
+        points.append((stop + 1e-9, value * vdd))
+        outputs[name] = ramp(time, points)
+    for name, at, peak in extra:
+        outputs[name] = outputs[name] + ramp(time, [(at, 0), (at + RAMP, peak), (at + 2 * RAMP, 0)])
+    return {"time": time, "v(clk)": clock, "v(reset_n)": reset,
+            "v(eval)": outputs["eval"], "v(discharge)": outputs["discharge"]}
+
+
+def write(path, data):
+    rows = np.column_stack([data["time"], *(data[name] for name in COLUMNS)])
+    lines = [" ".join(["time", *COLUMNS])] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# the sequence
+
+def test_gray_sequence():
+    assert [successor(state) for state in STEPS] == [STEPS[1], STEPS[2], STEPS[3], STEPS[0]]
+    for state in STEPS:
+        after = successor(state)
+        assert sum(one != other for one, other in zip(state, after)) == 1
+    with pytest.raises(PhaseError):
+        successor((2, 0))
+
+
+@pytest.mark.parametrize("share, value", [(0.901, 1), (0.899, None), (0.101, None), (0.099, 0)])
+def test_logic_levels(share, value):
+    assert phase.level(share * VDD, VDD) == value
+
+
+# clean runs
+
+def test_clean_sequence_passes():
+    result = analyse(waveform(gray_moves()), VDD)
+    figures = result.figures()
+    assert figures["order_errors"] == 0
+    assert len(result.steps) == EDGES
+    assert figures["min_gap_ps"] == pytest.approx(PERIOD * 1e12, abs=0.5)
+    assert figures["delay_ps"] == pytest.approx((DELAY + RAMP / 2) * 1e12, abs=0.5)
+    assert figures["slew_ps"] == pytest.approx(0.8 * RAMP * 1e12, abs=0.5)
+
+
+def test_clean_file_passes(tmp_path):
+    path = write(tmp_path / "phase.dat", waveform(gray_moves()))
+    assert analyse(read_data(path), VDD).order_errors == 0
+
+
+@pytest.mark.parametrize("short", [3, 60])
+def test_least_gap_and_worst_delay_are_picked(short):
+    # one step's output moves 300 ps late, so the gap before it is 300 ps longer and the gap
+    # after it 300 ps shorter, wherever that step lies
+    delays = [DELAY] * EDGES
+    delays[short] = DELAY + 300e-12
+    figures = analyse(waveform(gray_moves(), delays=delays), VDD).figures()
+    assert figures["order_errors"] == 0
+    assert figures["min_gap_ps"] == pytest.approx((PERIOD - 300e-12) * 1e12, abs=0.5)
+    assert figures["delay_ps"] == pytest.approx((DELAY + 300e-12 + RAMP / 2) * 1e12, abs=0.5)
+
+
+@pytest.mark.parametrize("slow", [2, 61])
+def test_slowest_edge_is_picked(slow):
+    ramps = [RAMP] * EDGES
+    ramps[slow] = 2 * RAMP
+    figures = analyse(waveform(gray_moves(), ramps=ramps), VDD).figures()
+    assert figures["order_errors"] == 0
+    assert figures["slew_ps"] == pytest.approx(0.8 * 2 * RAMP * 1e12, abs=0.5)
+
+
+# errors
+
+def test_out_of_order_step_is_counted():
+    # edge 5 takes (1, 0) back to (0, 0); the steps after it follow the sequence again
+    moves = gray_moves()
+    assert moves[4] == [("eval", 1)] and moves[5] == [("discharge", 1)]
+    moves[5] = [("eval", 0)]
+    moves[6:] = gray_moves(EDGES)[4:EDGES - 2]
+    assert analyse(waveform(moves), VDD).order_errors == 1
+
+
+def test_both_outputs_moving_on_one_edge_is_counted():
+    # edge 1 takes (1, 0) straight to (0, 1)
+    moves = gray_moves()
+    moves[1] = [("eval", 0), ("discharge", 1)]
+    moves[2:] = gray_moves(EDGES + 1)[3:EDGES + 1]
+    assert analyse(waveform(moves), VDD).order_errors == 1
+
+
+def test_missing_edge_is_counted():
+    moves = gray_moves()
+    moves[10] = []
+    moves[11:] = gray_moves(EDGES)[10:EDGES - 1]
+    assert analyse(waveform(moves), VDD).order_errors == 1
+
+
+def test_reset_to_another_step_is_counted():
+    moves = gray_moves()
+    moves[0] = []
+    moves[1:] = gray_moves(EDGES)[1:]
+    assert analyse(waveform(moves, start=(1, 0)), VDD).order_errors == 1
+
+
+def test_edge_before_the_first_clock_is_counted():
+    result = analyse(waveform(gray_moves(), extra=[("discharge", 1.5e-9, VDD)]), VDD)
+    assert result.order_errors == 1 and len(result.early) == 2
+
+
+@pytest.mark.parametrize("share, errors", [(0.099, 0), (0.101, 1)])
+def test_runt_on_the_still_output(share, errors):
+    # a pulse on EVAL in the step where DISCHARGE rises, just under and just over 10 %
+    at = phase.FIRST_EDGE + PERIOD + 1.5e-9
+    data = waveform(gray_moves(), extra=[("eval", at, -share * VDD)])
+    assert analyse(data, VDD).order_errors == errors
+
+
+def test_unsettled_output_is_counted():
+    # the move of edge 7 is so late that it is still under way at edge 8
+    delays = [DELAY] * EDGES
+    delays[7] = PERIOD - RAMP / 2
+    assert analyse(waveform(gray_moves(), delays=delays), VDD).order_errors >= 1
+
+
+def test_no_correct_step_raises():
+    with pytest.raises(PhaseError, match="no step is correct|output edges"):
+        analyse(waveform([[] for _ in range(EDGES)]), VDD)
+
+
+# runs that cannot be trusted
+
+def test_truncated_run_raises():
+    data = waveform(gray_moves())
+    keep = data["time"] < phase.FIRST_EDGE + 40 * PERIOD
+    with pytest.raises(PhaseError, match="rising CLK edges"):
+        analyse({name: values[keep] for name, values in data.items()}, VDD)
+
+
+def test_reset_that_never_rises_raises():
+    data = waveform(gray_moves())
+    data["v(reset_n)"] = np.zeros_like(data["time"])
+    with pytest.raises(PhaseError, match="RESET_N"):
+        analyse(data, VDD)
+
+
+@pytest.mark.parametrize("vdd", [0, -1.2, float("nan"), True])
+def test_bad_supply_raises(vdd):
+    with pytest.raises(PhaseError):
+        analyse(waveform(gray_moves()), vdd)
+
+
+def test_garbled_waveform_file_raises():
+    with pytest.raises(PhaseError, match="garbled"):
+        read_data(CASES / "phase-garbled.dat")
+
+
+def test_wrong_columns_raise():
+    with pytest.raises(PhaseError, match="columns"):
+        read_data(CASES / "phase-columns.dat")
+
+
+def test_missing_waveform_file_raises(tmp_path):
+    with pytest.raises(PhaseError, match="no waveform"):
+        read_data(tmp_path / "phase.dat")
+
+
+def test_time_that_does_not_rise_raises(tmp_path):
+    data = waveform(gray_moves())
+    data["time"][100] = data["time"][99]
+    with pytest.raises(PhaseError, match="does not rise"):
+        read_data(write(tmp_path / "phase.dat", data))
+
+
+def test_post_fails_without_its_environment(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert phase.main(["post"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_post_prints_the_figures(tmp_path, monkeypatch, capsys):
+    write(tmp_path / phase.DATA_NAME, waveform(gray_moves()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert phase.main(["post"]) == 0
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
+    assert set(printed) == {"order_errors", "min_gap_ps", "delay_ps", "slew_ps"}
+    assert float(printed["order_errors"]) == 0
+
+
+# the committed deck
+
+def test_committed_deck_is_the_generated_one(tmp_path):
+    text = BENCH.read_text()
+    match = re.search(r"Generated by `python -m pivotrail\.phase (deck --out \S+)`", text)
+    assert match
+    assert phase.signoff_deck(phase.Bench(), f"python -m pivotrail.phase {match.group(1)}") == text
+
+
+def test_deck_limits_by_count():
+    text = BENCH.read_text()
+    assert "set num_threads=1" in text
+    assert re.search(r"(?m)^stop after \d+$", text)
+    assert len(re.findall(r"(?m)^Xload\d+ ", text)) == phase.GATES
