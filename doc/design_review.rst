@@ -67,8 +67,11 @@ Findings of the design review
      - high
      - B stays in the storage node's NMOS stack and leaves its PMOS stack; G1's filter PMOS has
        its source on n2 and its gate on n1.
-     - The logic check on pvr_acel2_1 and pvr_mutex_1, and the ``acel_inputs_swapped`` fault.
-     - to come (pvr_cel2_1, pvr_acel2_1, pvr_mutex_1)
+     - The logic check on pvr_cel2_1, pvr_acel2_1 and pvr_mutex_1, and the
+       ``acel_inputs_swapped`` fault. pvr_cel2_1 is drawn in the keeper form with the output
+       inverter inside (A and B in series in the NMOS stack, which raises Y), so the asymmetric
+       C-element only drops B from the PMOS stack.
+     - covered for pvr_cel2_1 (logic check at tt and ss); to come (pvr_acel2_1, pvr_mutex_1)
    * - R6
      - With NED plus weighted delay and area as the score, a little less area buys more spread,
        and a gain goal of 1 accepts a loop that returns its start.
@@ -173,6 +176,27 @@ Findings of later work
        walk brings B in before A_N. The exact function is B_N | (A_N & B).
      - Found by reading the DPDN; no test holds the model to the circuit with spacer inputs.
      - open (named in the closing note of the timing views)
+
+   * - R15
+     - The first central block with the C-element and the phase controller routed clean in
+       OpenROAD but failed the routed check's DRC once (V1.b, 0.16 um between cuts). The router
+       dropped a Via1 on the C-element's Y pin 0.16 um, corner to corner, from the cell's own Via1
+       of that net, which the LEF did not show.
+     - high
+     - The LEF gives every Via1 cut of a cell, in its pin's port where the pin's metal reaches it
+       and as an obstruction otherwise, so the router keeps its cuts a cut space away.
+     - ``test_cuts_go_to_their_pin_or_to_the_obstruction`` in ``tests/test_lef.py``; the central
+       block, rerouted with the new LEFs, passed the routed check (DRC clean, LVS of 343 devices).
+     - fixed
+   * - R16
+     - The first layout of pvr_phase3_1 failed the kit's M2.a (Metal2 width 0.2 um). Two Via1
+       landings of dclk_b on neighbouring columns overlapped by 80 nm in height, and the notch fill
+       joined them through that overlap only, leaving an 80 nm neck.
+     - medium
+     - The notch fill widens any neck of a net narrower than the layer's width about its middle.
+     - ``tests/test_wiring.py`` (the same two landings, joined at full width); the drc item of
+       pvr_phase3_1.
+     - fixed
 
 Cases of the second review
 --------------------------

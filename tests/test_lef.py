@@ -48,6 +48,19 @@ def test_pin_carries_the_metal_its_net_reaches(tmp_path):
     assert "LAYER Metal2" not in section(text, "PIN Y", "END Y")
 
 
+
+def test_cuts_go_to_their_pin_or_to_the_obstruction(tmp_path):
+    # a cut of A's own wiring, and a cut between two pieces of metal that no pin reaches
+    loose_cut = [("Metal1", (850, 2950, 1150, 3250)), ("Via1", (905, 3005, 1095, 3195))]
+    gds, verilog = write_cell(tmp_path, BASE + A_WIRES + LOOSE + loose_cut, LABELS)
+    text = lef.abstract(gds, "pvr_probe_1", verilog)
+    pin = section(text, "PIN A", "END A")
+    assert "LAYER Via1 ;" in pin and "RECT 0.11 1.8 0.3 1.99 ;" in pin
+    obstruction = section(text, "  OBS", "  END\n")
+    assert "LAYER Via1 ;" in obstruction and "RECT 0.905 3.005 1.095 3.195 ;" in obstruction
+    assert "0.11 1.8" not in obstruction
+    assert "LAYER Via1" not in section(text, "PIN Y", "END Y")
+
 def test_metal_that_joins_two_pins_is_refused(tmp_path):
     bridge = [("Via1", (1400, 3800, 1590, 3990)), ("Metal1", (1300, 3750, 1700, 4050)),
               ("Metal1", (1300, 1210, 1510, 3750))]

@@ -114,6 +114,13 @@ def abstract(gds, name, verilog):
         for metal in drawn:
             pin_metal[metal] = (pin_metal[metal] + reached[metal]).merged()
 
+    # Via1 cuts are given too, so that the router keeps its own cuts a cut space away from them
+    pin_cuts = db.Region()
+    for pin, reached in nets.items():
+        cuts = via1.interacting(reached["Metal1"]).interacting(reached["Metal2"])
+        pins[pin] += [("Via1", box) for box in rects(cuts)]
+        pin_cuts += cuts
+
     lines = [f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {um(boundary.width())} BY {um(boundary.height())} ;", "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
     for pin in sorted(pins, key=lambda text: (text in SUPPLIES, list(ports).index(text) if text in ports else 0, text)):
@@ -124,7 +131,7 @@ def abstract(gds, name, verilog):
         else:
             raise LefError(f"{name}: pin {pin} is not a port of the Verilog model")
         lines.append("    PORT")
-        for metal in ("Metal1", "Metal2"):
+        for metal in ("Metal1", "Via1", "Metal2"):
             boxes = sorted((box.left, box.bottom, box.right, box.top) for layer, box in pins[pin] if layer == metal)
             if boxes:
                 lines.append(f"      LAYER {metal} ;")
@@ -133,7 +140,8 @@ def abstract(gds, name, verilog):
 
     # everything else on the routing layers is an obstruction
     lines.append("  OBS")
-    for metal in ("Metal1", "Metal2"):
+    pin_metal["Via1"] = pin_cuts
+    for metal in ("Metal1", "Via1", "Metal2"):
         rest = (region(metal).merged() - pin_metal[metal]).merged()
         boxes = sorted((box.left, box.bottom, box.right, box.top) for box in rects(rest))
         if boxes:
