@@ -18,7 +18,7 @@ from .protocol import PDK, ProtocolError
 CONTROLLER = "pvr_phase3_1"
 GATE = "pvr_tdpl_and2_1"
 
-PERIOD = 4e-9
+PERIOD = 2e-9
 EDGES = 64
 CLOCK_EDGE = 100e-12
 RELEASE = 1e-9
