@@ -7,6 +7,20 @@ controllers that such logic needs around it. Every cell is drawn by our own Pyth
 (`src/pivotrail`, with each cell's part under `cells/`) and is double height (7.56 um) on our
 own site `pvr_site_dh`.
 
+## Cells
+
+| cell | function | pins | size (um) |
+|---|---|---|---|
+| pvr_tdpl_and2_1 | TDPL AND/NAND, Y = A & B during evaluate | A A_N B B_N EVAL DISCHARGE, Y Y_N | 5.76 x 7.56 |
+| pvr_tdpl_xor2_1 | TDPL XOR/XNOR, Y = A ^ B during evaluate | A A_N B B_N EVAL DISCHARGE, Y Y_N | 5.76 x 7.56 |
+| pvr_cel2_1 | Muller C-element, Y follows A and B when they agree | A B, Y | 3.36 x 7.56 |
+| pvr_phase3_1 | three-phase controller, steps EVAL and DISCHARGE through charge, evaluate, discharge and release on each rising CLK edge | CLK RESET_N, EVAL DISCHARGE | 14.88 x 7.56 |
+
+A TDPL gate's controls must follow the Gray order (EVAL, DISCHARGE) = 00, 10, 11, 01, which
+pvr_phase3_1 produces. Its outputs are spacers (both low) while charging, one rail rises in
+evaluate, and both are high during discharge and release. The Liberty and Verilog views are in
+`views/`, and `runs/` holds the reports of the runs behind them.
+
 ## Building and signing off
 
 On a machine that has the tools below, two commands cover the daily work:
@@ -17,12 +31,14 @@ make test    # run the unit tests and the whole sign-off
 ```
 
 `make` creates the Python venv in `.venv`, writes the GDS and LEF views to `build/`,
-characterises the TDPL gates from the netlists that `signoff extract` writes (Liberty at tt and
-ss in `build/lib/`, Verilog with specify delays in `build/verilog/`) and runs
+characterises the cells from the netlists that `signoff extract` writes (Liberty at tt and
+ss in `build/lib/`, Verilog with specify delays in `build/verilog/`), places and routes the
+central block (`block/central/`) with OpenROAD-flow-scripts in `build/block/central/`, and runs
 `signoff run signoff/central.toml`. The committed copies of the views are in `views/`, and the
-sign-off compares them with the rebuilt ones. `make test` builds and characterises, runs the unit
-tests, signs off and prints `signoff/pending` at the end, even when an earlier stage has failed. Every stage logs one line
-with its wall and CPU time, so a slow stage is easy to find in a CI log. `make clean` removes
+sign-off compares them with the rebuilt ones. `make test` builds, characterises and routes, runs
+the unit tests, signs off and prints `signoff/pending` at the end, even when an earlier stage has
+failed. Every stage logs one line with its wall and CPU time, so a slow stage is easy to find in
+a CI log. `make clean` removes
 `build/`.
 
 On a fresh machine, `bash .ci/run` installs the Debian packages it needs, prints the versions of
