@@ -379,7 +379,7 @@ def test_opensta_reads_liberty_without_warnings(tmp_path, corner):
     assert done.returncode == 0, said
     complaints = [line for line in said.splitlines() if re.search(r"warning|error", line, re.I)]
     assert not complaints, complaints
-    assert f"CELLS {len(GATES)}" in said
+    assert f"CELLS {len(char.known_cells())}" in said
 
 
 def assignments(path):

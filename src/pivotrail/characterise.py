@@ -1,4 +1,6 @@
-"""Timing, energy, pin capacitance and leakage of the TDPL cells from ngspice, for the Liberty views."""
+"""Timing, energy, pin capacitance and leakage of the characterised cells from ngspice, for the
+Liberty views. The TDPL gates and their protocol are set up here, the sequential cells in the
+sequential module."""
 
 import argparse
 import os
@@ -8,7 +10,9 @@ import shlex
 import shutil
 import subprocess
 import sys
+import threading
 import time
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -487,9 +491,35 @@ class Bench:
     event: tuple = None  # (related pin, edge), None for leakage
     grid: Grid = field(default_factory=Grid)
 
+    pins = PINS
+    outputs = OUTPUTS
+    options = OPTIONS
+    history_tmax = HISTORY_TMAX
+
     @property
     def stem(self):
         return f"{self.gate.name}.{self.corner.name}.{self.name}"
+
+    @property
+    def points(self):
+        return self.grid.points
+
+    def paths(self):
+        """The input levels of each step of each state's history."""
+        return [[step.values for step in history(sequence(self.gate), change)] for change in self.states]
+
+    def stop(self, slew, load):
+        return stop_time(self.corner, slew, load)
+
+    def tmax(self, load):
+        return time_step(load)
+
+    def run(self, folder):
+        return run_bench(self, folder)
+
+    def standing(self, stop):
+        """The span over which the supply's standing current is taken."""
+        return stop - STANDING, stop
 
     def ports(self):
         return read_ports(self.netlist, self.gate.name)
@@ -501,7 +531,7 @@ class Bench:
             f".lib cornerMOSlv.lib {self.corner.section}",
             f".include {include}",
             f".temp {self.corner.temp:g}",
-            OPTIONS,
+            self.options,
             "",
         ]
 
@@ -510,26 +540,26 @@ class Bench:
         vdd = self.corner.vdd
         nodes = {"VSS": "0"} | {port: f"s{at}_{port.lower()}" for port in self.ports() if port != "VSS"}
         lines = [f"v{at}_vdd {nodes['VDD']} 0 {vdd:g}"]
-        for pin in PINS:
+        for pin in self.pins:
             lines.append(f"v{at}_{pin.lower()} {nodes[pin]} 0 {sources[pin]}")
-        for pin in OUTPUTS:
+        for pin in self.outputs:
             lines.append(f"c{at}_{pin.lower()} {nodes[pin]} 0 {load:g}p")
         lines.append(f"x{at} {' '.join(nodes[port] for port in self.ports())} {self.gate.name}")
         return lines
 
     def history_deck(self, folder):
         """Walk each state's history on a copy of its own, and write every node's voltage at the end."""
-        paths = [[step.values for step in history(sequence(self.gate), change)] for change in self.states]
+        paths = self.paths()
         length = max(len(path) for path in paths)
         tstop = length * STEP
         lines = self.header(folder, f"{self.name} history")
         for at, path in enumerate(paths):
             # shorter histories hold their first vector longer, so that all end together
             path = [path[0]] * (length - len(path)) + path
-            sources = {pin: pwl([vector[pin] for vector in path], self.corner.vdd) for pin in PINS}
+            sources = {pin: pwl([vector[pin] for vector in path], self.corner.vdd) for pin in self.pins}
             lines += [f"* state {at}", *self.instance(at, sources, self.grid.loads[0]), ""]
         lines += control([
-            *transient(tstop, HISTORY_TMAX, "tend"),
+            *transient(tstop, self.history_tmax, "tend"),
             f"wrnodev {self.stem}.ic",
         ])
         return "\n".join(lines)
@@ -540,20 +570,20 @@ class Bench:
         related, edge = self.event
         lines = self.header(folder, f"{related} {'rise' if edge else 'fall'} over the table")
         for at, change in enumerate(self.states):
-            sources = {pin: f"{change.before[pin] * vdd:g}" for pin in PINS}
+            sources = {pin: f"{change.before[pin] * vdd:g}" for pin in self.pins}
             sources[related] = f"pwl(0 {(1 - edge) * vdd:g} 1 {(1 - edge) * vdd:g})"
             lines += [f"* state {at}", *self.instance(at, sources, self.grid.loads[0]), ""]
         lines += start + [""]
 
         body = []
-        for number, (slew, load) in enumerate(self.grid.points):
-            stop = stop_time(self.corner, slew, load)
+        for number, (slew, load) in enumerate(self.points):
+            stop = self.stop(slew, load)
             for at in range(len(self.states)):
                 low, high = (1 - edge) * vdd, edge * vdd
                 points = f"0 {low:g} {EVENT_START:.6g} {low:g} {EVENT_START + ramp(slew):.6g} {high:g}"
                 body.append(f"alter @v{at}_{related.lower()}[pwl] = [ {points} ]")
-                body += [f"alter c{at}_{pin.lower()} = {load * 1e-12:.6g}" for pin in OUTPUTS]
-            body += transient(stop, time_step(load), f"tend_{number}")
+                body += [f"alter c{at}_{pin.lower()} = {load * 1e-12:.6g}" for pin in self.outputs]
+            body += transient(stop, self.tmax(load), f"tend_{number}")
             for at, change in enumerate(self.states):
                 body += self.measures(at, change, number, stop)
             body.append("destroy all")
@@ -579,14 +609,14 @@ class Bench:
         name = f"{at}_{number}"
         lines += [
             f"meas tran q_{name} integ i(v{at}_vdd) from={EVENT_START:.6g} to={stop:.6g}",
-            f"meas tran i_{name} avg i(v{at}_vdd) from={stop - STANDING:.6g} to={stop:.6g}",
+            f"meas tran i_{name} avg i(v{at}_vdd) from={self.standing(stop)[0]:.6g} to={self.standing(stop)[1]:.6g}",
             f"meas tran c_{name} integ i(v{at}_{related.lower()}) from={EVENT_START:.6g} to={stop:.6g}",
         ]
         return lines
 
     def wanted(self):
         names = []
-        for number in range(len(self.grid.points)):
+        for number in range(len(self.points)):
             names.append(f"tend_{number}")
             for at, change in enumerate(self.states):
                 names += [f"{kind}_{at}_{pin.lower()}_{number}" for pin in change.switched() for kind in "dt"]
@@ -597,7 +627,7 @@ class Bench:
         """The DC operating point of each state, starting from its node voltages after the history."""
         lines = self.header(folder, "leakage")
         for at, change in enumerate(self.states):
-            sources = {pin: f"{change.before[pin] * self.corner.vdd:g}" for pin in PINS}
+            sources = {pin: f"{change.before[pin] * self.corner.vdd:g}" for pin in self.pins}
             lines += [f"* state {at}", *self.instance(at, sources, self.grid.loads[0]), ""]
         lines += [ic.replace(".ic ", ".nodeset ", 1) for ic in start] + [""]
         body = ["op"]
@@ -634,6 +664,11 @@ def control(body):
 
 
 # running and reading ngspice
+
+# ngspice CPU and wall time (s) of each cell's decks, by the first word of the deck's name, and
+# the CPU time of each deck
+CPU, WALL, DECKS = Counter(), Counter(), Counter()
+USAGE_LOCK = threading.Lock()
 
 PROBLEM = re.compile(r"\berror\b|interrupted|too small|failed|singular|aborted|no convergence", re.I)
 VALUE = re.compile(rf"(\w+)\s*=\s*({NUMBER})((?:\s+(?:targ|trig|from|to|at)=\s*{NUMBER})*)\s*")
@@ -697,14 +732,22 @@ def run_ngspice(folder, name, deck):
     if not (folder / ".spiceinit").is_file():
         shutil.copyfile(spiceinit(), folder / ".spiceinit")
     (folder / f"{name}.cir").write_text(deck)
-    done = subprocess.run([ngspice, "-b", f"{name}.cir"], cwd=folder, env=dict(os.environ, PDK=PDK),
-                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True, errors="replace")
     log = folder / f"{name}.log"
-    log.write_text(done.stdout)
-    if done.returncode != 0:
-        raise CharacteriseError(f"ngspice exited with {done.returncode}, see {log}")
-    return done.stdout
+    start = time.time()
+    with open(log, "w") as stream:
+        process = subprocess.Popen([ngspice, "-b", f"{name}.cir"], cwd=folder, env=dict(os.environ, PDK=PDK),
+                                   stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+        # wait4 reaps the child itself, so that its own CPU time can be booked to the cell
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with USAGE_LOCK:
+        cell = name.split(".")[0]
+        CPU[cell] += usage.ru_utime + usage.ru_stime
+        WALL[cell] += time.time() - start
+        DECKS[name] = usage.ru_utime + usage.ru_stime
+    if process.returncode != 0:
+        raise CharacteriseError(f"ngspice exited with {process.returncode}, see {log}")
+    return log.read_text(errors="replace")
 
 
 def check_ends(found, stops):
@@ -714,8 +757,7 @@ def check_ends(found, stops):
 
 
 def run_history(bench, folder):
-    paths = [history(sequence(bench.gate), change) for change in bench.states]
-    stop = max(len(path) for path in paths) * STEP
+    stop = max(len(path) for path in bench.paths()) * STEP
     log = run_ngspice(folder, f"{bench.stem}.history", bench.history_deck(folder))
     try:
         check_ends(parse_values(log, ["tend"]), {"tend": stop})
@@ -740,8 +782,8 @@ def run_bench(bench, folder):
     log = run_ngspice(folder, f"{bench.stem}.table", bench.table_deck(folder, start))
     try:
         found = parse_values(log, bench.wanted())
-        check_ends(found, {f"tend_{number}": stop_time(bench.corner, slew, load)
-                           for number, (slew, load) in enumerate(bench.grid.points)})
+        check_ends(found, {f"tend_{number}": bench.stop(slew, load)
+                           for number, (slew, load) in enumerate(bench.points)})
     except CharacteriseError as error:
         raise CharacteriseError(f"{error} (see {Path(folder) / bench.stem}.table.log)") from None
     return found
@@ -758,7 +800,7 @@ def run_all(benches, workers, root):
     def one(bench):
         folder = folders.get()
         try:
-            return run_bench(bench, folder)
+            return bench.run(folder)
         finally:
             folders.put(folder)
 
@@ -839,8 +881,8 @@ def arc_results(gate, bench, found):
 
 def event_energy(bench, found, at, number):
     """Energy (J) that the supply gives over the event window, less the standing current's."""
-    slew, load = bench.grid.points[number]
-    window = stop_time(bench.corner, slew, load) - EVENT_START
+    slew, load = bench.points[number]
+    window = bench.stop(slew, load) - EVENT_START
     charge = -found[f"q_{at}_{number}"] + found[f"i_{at}_{number}"] * window
     return bench.corner.vdd * charge
 
@@ -860,7 +902,7 @@ def internal_energy(bench, found, at, number, load):
 
 def pin_charge(bench, found, slew, load):
     """Charge (C) that the related pin's source gives over its edge, as the mean over the states."""
-    number = bench.grid.points.index((slew, load))
+    number = bench.points.index((slew, load))
     return sum(abs(found[f"c_{at}_{number}"]) for at in range(len(bench.states))) / len(bench.states)
 
 
@@ -912,48 +954,81 @@ def benches(gate, corner, netlist, grid=None):
     return found
 
 
+def gate_result(gate, corner, area, mine):
+    """A TDPL gate's result from its benches and their figures."""
+    arc_list, capacitance, leakage = [], {}, []
+    for bench, found in mine:
+        if bench.event is None:
+            for at, change in enumerate(bench.states):
+                leakage.append((when_of([change.before], None), found[f"leak_{at}"] * corner.vdd * 1e9))
+            continue
+        arc_list += arc_results(gate, bench, found)
+        point = capacitance_point(bench.grid)
+        farads = pin_charge(bench, found, *point) / corner.vdd
+        capacitance.setdefault(bench.event[0], []).append(farads * 1e12)
+    capacitance = {pin: sum(values) / len(values) for pin, values in capacitance.items()}
+    missing = [pin for pin in PINS if pin not in capacitance]
+    if missing:
+        raise CharacteriseError(f"{gate.name}: no event moves {', '.join(missing)}, so it has no capacitance")
+    return CellResult(gate, corner, area, arc_list, capacitance, leakage)
+
+
+def known_cells():
+    from .sequential import CELLS
+
+    return list(GATES) + list(CELLS)
+
+
 def characterise(names, corner, workers, root=None):
-    """The results of each named cell at one corner."""
+    """The results of each named cell at one corner. The benches of all cells share the workers,
+    the shared history runs of the sequential cells first and then the costliest benches."""
+    from . import sequential
+
     root = Path(root or BUILD / "char")
     plans = []
     for name in names:
-        if name not in GATES:
-            raise CharacteriseError(f"no protocol is known for {name}; known cells: {', '.join(GATES)}")
+        if name not in known_cells():
+            raise CharacteriseError(f"no model is known for {name}; known cells: {', '.join(known_cells())}")
         lef = BUILD / "lef" / f"{name}.lef"
         if not lef.is_file():
             raise CharacteriseError(f"no LEF at {lef.relative_to(ROOT)}; run `pivotrail build {name}` first")
-        plans.append((GATES[name], netlist_path(name), cell_area(name, lef)))
+        plans.append((name, netlist_path(name), cell_area(name, lef)))
 
-    every = [(gate, bench) for gate, netlist, _ in plans for bench in benches(gate, corner, netlist)]
-    figures = run_all([bench for _, bench in every], workers, root / corner.name)
+    histories = sequential.Histories()
+    every = []
+    for name, netlist, _ in plans:
+        if name in GATES:
+            every += [(name, bench) for bench in benches(GATES[name], corner, netlist)]
+        else:
+            found = sequential.benches(sequential.CELLS[name], corner, netlist, histories=histories)
+            every += [(name, sequential.HistoryJob(found[0]))] + [(name, bench) for bench in found]
+    order = sorted(range(len(every)), key=lambda at: -cost(every[at][1]))
+    figures = dict(zip(order, run_all([every[at][1] for at in order], workers, root / corner.name)))
 
     results = []
-    for gate, _, area in plans:
-        mine = [(bench, found) for (owner, bench), found in zip(every, figures) if owner is gate]
-        arc_list, capacitance, leakage = [], {}, []
-        for bench, found in mine:
-            if bench.event is None:
-                for at, change in enumerate(bench.states):
-                    leakage.append((when_of([change.before], None), found[f"leak_{at}"] * corner.vdd * 1e9))
-                continue
-            arc_list += arc_results(gate, bench, found)
-            point = capacitance_point(bench.grid)
-            farads = pin_charge(bench, found, *point) / corner.vdd
-            capacitance.setdefault(bench.event[0], []).append(farads * 1e12)
-        capacitance = {pin: sum(values) / len(values) for pin, values in capacitance.items()}
-        missing = [pin for pin in PINS if pin not in capacitance]
-        if missing:
-            raise CharacteriseError(f"{gate.name}: no event moves {', '.join(missing)}, so it has no capacitance")
-        results.append(CellResult(gate, corner, area, arc_list, capacitance, leakage))
+    for name, _, area in plans:
+        mine = [(bench, figures[at]) for at, (owner, bench) in enumerate(every)
+                if owner == name and not isinstance(bench, sequential.HistoryJob)]
+        if name in GATES:
+            results.append(gate_result(GATES[name], corner, area, mine))
+        else:
+            results.append(sequential.results_of(sequential.CELLS[name], corner, area, *zip(*mine)))
     return results
+
+
+def cost(bench):
+    """A bench's rough share of the work, to start the longest first."""
+    if hasattr(bench, "weight"):
+        return bench.weight
+    return len(bench.states) * (len(bench.points) if bench.event else 1)
 
 
 def main(argv=None, prog="python -m pivotrail.characterise"):
     from . import liberty
 
-    parser = argparse.ArgumentParser(prog=prog, description="Characterise TDPL cells in ngspice "
-                                     "and write one Liberty library per corner.")
-    parser.add_argument("cells", nargs="*", help=f"default: {' '.join(GATES)}")
+    parser = argparse.ArgumentParser(prog=prog, description="Characterise the TDPL gates and the sequential "
+                                     "cells in ngspice and write one Liberty library per corner.")
+    parser.add_argument("cells", nargs="*", help=f"default: {' '.join(known_cells())}")
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS),
                         help="repeat for several; default: every corner")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
@@ -963,12 +1038,14 @@ def main(argv=None, prog="python -m pivotrail.characterise"):
         parser.error("--workers must be 1 or more")
 
     command = " ".join([prog, shlex.join(sys.argv[1:] if argv is None else argv)]).strip()
-    names = args.cells or list(GATES)
+    names = args.cells or known_cells()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name in args.corner or list(CORNERS):
         corner = CORNERS[name]
         wall, before = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+        CPU.clear()
+        WALL.clear()
         try:
             results = characterise(names, corner, args.workers)
         except CharacteriseError as error:
@@ -980,6 +1057,8 @@ def main(argv=None, prog="python -m pivotrail.characterise"):
         cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         print(f"{corner.name}: wrote {path} with {len(results)} cells, "
               f"{time.time() - wall:.1f} s wall, {cpu:.1f} s ngspice CPU, {args.workers} workers")
+        for cell in names:
+            print(f"  {cell}: {CPU[cell]:.1f} s ngspice CPU, {WALL[cell]:.1f} s ngspice wall")
     return 0
 
 

@@ -63,7 +63,7 @@ def main(argv=None):
     protocol.add_argument("rest", nargs=argparse.REMAINDER)
     energy = commands.add_parser("energy-deck", help="write the energy bench of a cell for signoff")
     energy.add_argument("rest", nargs=argparse.REMAINDER)
-    characterising = commands.add_parser("characterise", help="Liberty of the TDPL cells at tt and ss from ngspice")
+    characterising = commands.add_parser("characterise", help="Liberty of the characterised cells at tt and ss from ngspice")
     characterising.add_argument("rest", nargs=argparse.REMAINDER)
     specifying = commands.add_parser("specify", help="Verilog views with specify delays from the tt Liberty")
     specifying.add_argument("rest", nargs=argparse.REMAINDER)

@@ -9,6 +9,11 @@ copies in `views/lib/` and `views/verilog/` are these files. Both cells were sim
 netlists that `signoff extract` wrote into `build/extracted/` from the committed layouts, with
 ngspice-45 and the kit's `cornerMOSlv.lib`, at tt (1.20 V, 25 °C) and ss (1.08 V, 125 °C).
 
+A second run added the C-element pvr_cel2_1 and the phase controller pvr_phase3_1 to the same
+two libraries and to the Verilog views. It is described under The C-element and the phase
+controller. The TDPL gates' entries came out of it identical to the first run's, so the figures
+of the sections in between still stand for them and name the first run.
+
 Both gates are now 12 sites wide (5.76 by 7.56 um, 43.55 um²). The AND gate was redrawn and
 rerouted, and all of its figures are new. The XOR gate was rerouted too, but its extracted netlist
 came out byte for byte the same as the one that the previous views were made from. Its protocol
@@ -190,7 +195,248 @@ session and their histories are the longest (up to 27 vectors). The architecture
 which allows 4.0 core-minutes for two. We are at 6.0, which is 50 % over it, and would be at 4.6
 core-minutes without the recharge arcs.
 
+## The C-element and the phase controller
+
+The second run was `pivotrail characterise --workers 4` followed by `pivotrail specify`, with no
+cell named, which now means all four cells. All four were simulated from the netlists that
+`signoff extract` wrote from the layouts built at 09:33 (the controller's has 64 devices and 173
+capacitors), with the same models, corners, thresholds, table index and straight-ramp driver as
+before. The committed views are the files of this run.
+
+### Liberty
+
+| cell | state | arcs | timing checks |
+|---|---|---|---|
+| pvr_cel2_1 | `statetable ("A B", "IQ")`, Y with `internal_node` and `state_function` IQ | A and B to Y, positive unate and combinational, one group for each edge: A to Y rises `when B` and falls `when !B`, B to Y likewise with A | none |
+| pvr_phase3_1 | two `ff` groups clocked on CLK and cleared by `!RESET_N`: IQE takes `!DISCHARGE`, IQD takes `EVAL` | CLK to each output, `rising_edge` with both edges in one group, and RESET_N to each output, `clear` with `cell_fall` only | `recovery_rising` and `removal_rising` of RESET_N against CLK, `min_pulse_width` of CLK high and low and of RESET_N low |
+
+A group of the C-element holds only the tables of its own edge, so no table describes an edge
+that its `when` cannot produce. Each input has a capacitance. Each reachable state has a
+`leakage_power` whose `when` names every pin (six states for the C-element, ten for the
+controller), and `cell_leakage_power` is their mean. Internal power is given for each output arc,
+as for the TDPL gates. We also gave the input pins the energy of their edges that move no output,
+above all CLK falling in every cycle, which no output arc holds. These are tables over the input
+slew, and their `when` is the shortest expression that tells those states from the ones where
+the same edge switches an output (CLK rising `when !RESET_N`, A rising `when !B | Y`).
+
+Constraint tables are indexed by 10, 60 and 240 ps, three of the five table slews, with related
+(CLK) slews in rows and constrained slews in columns. Every entry is a bisection, and three points
+an axis kept the controller near its budget (see Run time below).
+
+### What the tools accept
+
+For the controller we wrote the same cell in three forms with placeholder tables, read them with
+OpenSTA and Yosys, and ran `signoff run ... --only liberty,logic` on a configuration of kind
+models that simulated the schematic as a stand-in netlist (`build/probe/phase3_*.toml`). OpenSTA
+also read a small netlist with a clock on CLK.
+
+| form | OpenSTA | Yosys `read_liberty -lib` | Yosys `read_liberty` | sign-off logic |
+|---|---|---|---|---|
+| two ff groups, `next_state` naming the other group's variable (`!IQD`) | `Warning 1130: ... next_state references unknown port IQD.`, which fails the liberty check | reads it | not tried | 51 steps agree |
+| two ff groups, `next_state` naming the other output pin | no warning, `all_registers` finds the cell, recovery, removal and pulse width reported | reads it | builds the cell | 51 steps agree |
+| `statetable ("CLK RESET_N", "IQE IQD")` | no warning, timed the same way | reads it | `ERROR: Missing function on output EVAL of cell pvr_phase3_1.` | 51 steps agree |
+
+We chose the two ff groups that name the output pins. OpenSTA and the sign-off tool take both
+warning-free forms alike, and only the ff groups can also be read by Yosys as logic. The
+C-element's statetable draws the same Yosys error without `-lib`, which the sign-off tool does
+not use.
+
+The liberty check's `specify` item reads edge-sensitive paths such as
+`(posedge CLK => (EVAL : 1'bx)) = (0.250, 0.250);` and holds them to the tables. Written as 0.900
+it answered `(CLK => EVAL) is 0.9 ns, and its tables hold 0.25 to 0.25`. It took `$recovery`,
+`$removal`, `$recrem` and `$width` without complaint but compares none of them, since it reads
+only path delays, `$setup`, `$hold` and `$setuphold`. Icarus compiles them with
+`warning: Timing checks are not supported.` The views carry
+`$recrem(posedge RESET_N, posedge CLK, recovery, removal)`, as the kit's flip-flops with reset
+do, because our recovery is negative, and one `$width` for each pulse. The unit test
+`test_timing_checks_are_the_nominal_limits` holds these to the Liberty in place of the tool.
+
+### Method
+
+A small model of each cell walks every state that one input move at a time reaches from
+power-up with all inputs low, and keeps the shortest input sequence to each. Each output edge of a
+move gives an arc, whose side states are all the states from which that move makes that edge. That
+is one state for each arc of the C-element and each clock arc of the controller, and four for
+each clear arc. One history run for each cell and corner walks every state on a copy of its own,
+with 2 ns steps, and writes the node voltages that all later sessions of the cell start from. As
+for the TDPL gates, each related pin's edge then has one session with a copy for each side state,
+over the 25 table points. A table keeps the slowest state's delay with that state's slew, and the
+mean energy. Edges that move no output run at the five slews and 1 fF only.
+
+Recovery, removal and each pulse width are bisected in one ngspice session for each constraint
+and corner, in a loop written in ngspice's control language. Each state that the limit must serve
+has its own copy: one for recovery and removal, four for each CLK pulse and six for the RESET_N
+pulse. All copies halve their own brackets in lock step. The gap runs from the first edge's 50 %
+point to the second's, and a copy works where every output ends within 10 % of the rail that the
+model gives and an output that should stand never crosses 50 %. The first entry of a table starts
+from a bracket of ±0.3 ns at tt and ±0.45 ns at ss (pulses from 1 ps), and each later entry from
+its neighbour's limit. A bracket end that no halving has tried is simulated before the limit is
+used, and moved out where it proves wrong. Searches stop at 2 ps, each entry is the end that
+worked, and the table holds the greatest over the states.
+
+Recovery and removal of this controller are one race seen from both sides. At tt and 10 ps slews
+a CLK edge still counts when RESET_N rises up to 205 ps after it, and is ignored when RESET_N
+rises 206 ps or more after it, so recovery is negative.
+
+### Leaner settings
+
+The sequential cells' decks differ from the TDPL gates' in the settings below. We checked each
+against finer runs of the extracted controller, with a scratch script (not committed) that reruns
+the same benches and compares every figure.
+
+| setting | TDPL gates | sequential cells |
+|---|---|---|
+| ngspice reltol | 1e-4 | 1e-3 |
+| time step | 5 ps up to 3 fF, 7.5 ps up to 6 fF, 10 ps above | 7.5 ps up to 6 fF, 10 ps above |
+| table window after the ramp | 0.8 ns + 25 ns/pF (tt), 1.2 ns + 40 ns/pF (ss) | 0.7 ns + 15 ns/pF (tt), 1.1 ns + 25 ns/pF (ss) |
+| standing current | mean of the last 100 ps | mean of the 20 ps before the edge |
+| history step limit | 50 ps | 100 ps |
+| search step limit and window after the second edge | no searches | 20 ps, 0.9 ns (tt) or 1.5 ns (ss) |
+
+The standing current moved because the controller's supply still carries a few µA when a short
+window ends, and the mean over its last 100 ps cut one energy entry by 14 % in a trial run. Against
+a run with reltol 1e-4, 2 ps steps and twice the window, the table benches of CLK rising, RESET_N
+falling, and the quiet CLK and RESET_N falls moved as follows.
+
+| corner | delay | slew | energy | pin charge |
+|---|---:|---:|---:|---:|
+| tt | 0.59 % | 1.68 % (1.2 ps) | 0.63 % | 0.62 % |
+| ss | 0.41 % | 0.59 % | 0.50 % | 0.46 % |
+
+A search window of half the length above put the CLK low pulse 27 ps too high at ss (364.8 against
+337.5 ps) and removal 3.6 ps too low, since an output that flips back late was not seen. With the
+settings above, every limit at tt lies within 3.0 ps of a run with 2 ps steps, reltol 1e-4 and twice
+the window, and at ss the CLK low pulse, RESET_N pulse and removal lie within 3.6 ps of a run with
+10 ps steps and a 3 ns window. The sign-off arcs check tries each limit 12 ps (tt) or 20 ps (ss)
+above its table entry, as its output below shows.
+
+### Sign-off
+
+We ran `signoff run build/probe/seq.toml --only liberty,logic,arcs -v`. The scratch configuration
+is `signoff/central.toml` with its two new `[[cell]]` entries, which point the new cells at the
+Verilog views in `build/verilog/`, named probe-seq so that it does not empty the central run's
+folder. All four cells were judged.
+
+| check | passed | failed items | time |
+|---|---:|---|---:|
+| logic | 29 of 29 | none | 10.9 s |
+| liberty | 52 of 52 | none | 0.5 s |
+| arcs | 251 of 251 | none | 78.5 s |
+
+The items of the new cells, by check:
+
+| cell | corner | logic | liberty | arcs |
+|---|---|---:|---:|---:|
+| pvr_cel2_1 | tt | 2 | 5 | 17 |
+| pvr_cel2_1 | ss | 2 | 5 | 17 |
+| pvr_phase3_1 | tt | 4 | 5 | 27 |
+| pvr_phase3_1 | ss | 4 | 5 | 27 |
+
+All of these passed, and so did the `specify` item of each cell. The logic check walked 19 steps
+of the C-element and 51 of the controller, and the Liberty functions and Verilog models agree with
+ngspice on every one. The `complete` and `senses` items found no missing arc and no arc against
+the function. Every delay and slew lies within the tool's 5 % or 2 ps. The limits, checked at one
+point each, read as follows (ps).
+
+| limit | corner | slews (ps) | table | works at | disturbed at |
+|---|---|---|---:|---:|---:|
+| CLK high pulse | tt | 10 | 174.9 | 187.1 | 122.4 |
+| CLK low pulse | tt | 10 | 202.0 | 214.2 | 141.4 |
+| RESET_N low pulse | tt | 10 | 235.3 | 247.5 | 164.7 |
+| recovery | tt | CLK 60, RESET_N 10 | -226.7 | -214.5 | -294.7 |
+| removal | tt | CLK 60, RESET_N 10 | 227.9 | 240.1 | 159.5 |
+| CLK high pulse | ss | 10 | 290.2 | 310.6 | 203.2 |
+| CLK low pulse | ss | 10 | 337.5 | 357.9 | 236.3 |
+| RESET_N low pulse | ss | 10 | 384.8 | 405.2 | 269.4 |
+| recovery | ss | CLK 60, RESET_N 10 | -369.7 | -349.3 | -480.6 |
+| removal | ss | CLK 60, RESET_N 10 | 371.4 | 391.8 | 260.0 |
+
+### Hand check
+
+Two more decks written by hand, `tests/cases/char-cel2-tt.cir` and `tests/cases/char-phase3-tt.cir`,
+drive each new cell at tt with 1 ns steps and 2.6 fF on every output. The measured edges take
+100 ps (60 ps from 20 % to 80 %), the others 50 ps. The C-element deck raises B, then A (Y rises),
+lowers B, then A (Y falls). The controller deck releases RESET_N, gives three rising CLK edges
+through the charge, evaluate, discharge and release steps, and pulls RESET_N low with DISCHARGE
+high and CLK low. Both decks use reltol 1e-4 and a 1 or 2 ps step limit.
+`test_hand_deck_of_the_c_element_agrees_with_liberty` and
+`test_hand_deck_of_the_controller_agrees_with_liberty` hold each delay and slew to 2 % or 2 ps and
+each energy to 3 %, and both passed. Delays and slews are in ps, energies in fJ, at 60 ps and
+2.6 fF.
+
+| pvr_cel2_1, tt | Liberty | hand deck | difference |
+|---|---:|---:|---:|
+| A to Y rising (when B), delay | 158.76 | 158.94 | -0.11 % |
+| A to Y rising, slew | 70.38 | 69.98 | +0.58 % |
+| A to Y falling (when !B), delay | 214.32 | 214.50 | -0.08 % |
+| A to Y falling, slew | 62.54 | 61.90 | +1.04 % |
+| rise_power of Y from A | 10.74 | 10.75 | -0.11 % |
+| fall_power of Y from A | 17.75 | 17.73 | +0.08 % |
+
+| pvr_phase3_1, tt | Liberty | hand deck | difference |
+|---|---:|---:|---:|
+| CLK to EVAL rising, delay | 389.92 | 390.21 | -0.07 % |
+| CLK to EVAL rising, slew | 55.14 | 54.60 | +0.99 % |
+| CLK to DISCHARGE rising, delay | 345.29 | 345.23 | +0.02 % |
+| CLK to EVAL falling, delay | 436.42 | 436.39 | +0.01 % |
+| CLK to EVAL falling, slew | 52.97 | 52.39 | +1.10 % |
+| RESET_N to DISCHARGE falling, delay | 199.83 | 200.12 | -0.15 % |
+| rise_power of EVAL from CLK | 35.48 | 35.39 | +0.24 % |
+
+The clear arc's table holds the slowest of its four states. The deck runs the state with CLK low
+and EVAL low, which the close match shows to be the slowest, while the test only asks the table
+not to lie below the deck there.
+
+### Nominal figures
+
+Delays at 60 ps and 2.6 fF, limits at 60 ps on both pins, from the committed views (ps).
+
+| figure | tt | ss |
+|---|---:|---:|
+| A to Y, rising and falling | 158.8, 214.3 | 250.1, 324.2 |
+| B to Y, rising and falling | 165.8, 207.9 | 263.3, 311.6 |
+| CLK to EVAL, rising and falling | 389.9, 436.4 | 642.9, 715.8 |
+| CLK to DISCHARGE, rising and falling | 345.3, 413.7 | 566.2, 676.0 |
+| RESET_N to EVAL, DISCHARGE falling | 226.6, 199.8 | 353.7, 311.4 |
+| CLK high and low pulse | 183.9, 218.2 | 299.2, 348.3 |
+| RESET_N low pulse | 267.7 | 415.4 |
+| recovery, removal of RESET_N | -232.1, 235.1 | -375.1, 376.8 |
+
+| pin capacitance (fF) | tt | ss |
+|---|---:|---:|
+| A, B | 2.194, 2.336 | 2.128, 2.268 |
+| CLK, RESET_N | 4.166, 8.003 | 4.087, 7.847 |
+
+The extracted controller is about 1.6 times slower than its schematic. In a trial run on the
+schematic, CLK to EVAL at tt took 251 ps rising and 257 ps falling at this point.
+
+### Run time
+
+The second run took 141.8 s of wall time on 4 workers. ngspice time of each new cell, summed over
+its decks:
+
+| cell | corner | ngspice CPU | ngspice wall |
+|---|---|---:|---:|
+| pvr_cel2_1 | tt | 6.4 s | 6.4 s |
+| pvr_cel2_1 | ss | 8.4 s | 8.4 s |
+| pvr_phase3_1 | tt | 130.2 s | 130.3 s |
+| pvr_phase3_1 | ss | 154.9 s | 154.9 s |
+
+The sign-off re-simulation of each cell, logic and arcs at both corners, was timed alone with
+`signoff run build/probe/only_<cell>.toml --only logic,arcs` under `/usr/bin/time`. The C-element
+took 7.9 s of CPU and the controller 62.7 s. That puts the C-element at 0.4 core-minutes and the
+controller at 5.8 against the plan's 7.
+
+CPU time depends on what else runs. Trial runs with the same search and table settings on a
+busier machine (load average 3 to 5) took up to 415 s to characterise the controller and 96.7 s
+to sign it off, 8.5 core-minutes in all, which is over the budget. Run alone on 4 workers, the
+characterisation took 286 s. Its most expensive sessions there were the RESET_N falling table
+(6 states by 25 points, 29.4 s at tt and 35.2 s at ss) and the RESET_N pulse search (6 states,
+24.2 s and 28.4 s).
+
 ## Runs
+
+The first run:
 
 ```
 PYTHONPATH=src .venv/bin/python -m pivotrail build pvr_tdpl_and2_1 pvr_tdpl_xor2_1
@@ -203,3 +449,19 @@ python -m pytest -q tests/test_characterise.py
 
 The last command runs the hand decks in `test_hand_deck_agrees_with_liberty`, which copies them
 into `build/char/hand/`.
+
+The second run, on the layouts built at 09:33:
+
+```
+signoff extract build/probe/seq.toml pvr_cel2_1 pvr_phase3_1
+signoff extract build/probe/seq.toml pvr_tdpl_and2_1 pvr_tdpl_xor2_1
+pivotrail characterise --workers 4
+pivotrail specify
+signoff run build/probe/seq.toml --only liberty,logic,arcs -v
+signoff run build/probe/only_pvr_cel2_1.toml --only logic,arcs
+signoff run build/probe/only_pvr_phase3_1.toml --only logic,arcs
+python -m pytest -q tests/test_sequential.py tests/test_characterise.py
+```
+
+The extraction, repeated after the run, wrote the same four netlists. The last command runs all
+four hand decks.
