@@ -240,9 +240,19 @@ def test_every_search_run_is_bounded_by_a_count():
 
 def test_quiet_edge_runs_the_slews_at_the_lightest_load():
     quiet = bench(PHASE3, "clk_fall_quiet")
-    assert quiet.points == [(slew, LOADS[0]) for slew in SLEWS]
+    assert quiet.points == [(slew, PHASE3.loads[0]) for slew in SLEWS]
     assert quiet.table_deck(ROOT, START).count("\ntran ") == len(SLEWS)
-    assert bench(PHASE3, "clk_rise").table_deck(ROOT, START).count("\ntran ") == len(SLEWS) * len(LOADS)
+    assert bench(PHASE3, "clk_rise").table_deck(ROOT, START).count("\ntran ") == len(SLEWS) * len(PHASE3.loads)
+
+
+def test_controller_tables_reach_a_row_of_gates(libraries):
+    from pivotrail import liberty
+
+    # eight TDPL gates and 40 um of wire load DISCHARGE with 51 fF
+    for library in libraries.values():
+        for pin in PHASE3.outputs:
+            (found,) = [group for group in liberty.output_pins(library, "pvr_phase3_1") if group.args[0] == pin]
+            assert float(found.get("max_capacitance")) >= 0.051
 
 
 def test_pulse_comes_from_two_sources_in_series():
@@ -255,13 +265,15 @@ def test_pulse_comes_from_two_sources_in_series():
 def test_table_point_just_past_the_range_is_refused(libraries):
     from pivotrail import liberty
 
-    for name in seq.CELLS:
+    for name, cell in seq.CELLS.items():
         for _, _, _, table in liberty.tables(libraries["tt"], name, "cell_fall"):
-            table.at(SLEWS[-1], LOADS[-1])
+            table.at(SLEWS[-1], cell.loads[-1])
             with pytest.raises(CharacteriseError, match="outside"):
-                table.at(SLEWS[-1] * 1.001, LOADS[0])
+                table.at(SLEWS[-1] * 1.001, cell.loads[0])
             with pytest.raises(CharacteriseError, match="outside"):
-                table.at(SLEWS[0], LOADS[-1] * 1.001)
+                table.at(SLEWS[0], cell.loads[-1] * 1.001)
+            with pytest.raises(CharacteriseError, match="outside"):
+                table.at(SLEWS[0], cell.loads[0] * 0.999)
 
 
 def test_constraint_off_its_index_is_refused():
@@ -391,7 +403,7 @@ def test_specify_paths_are_the_nominal_table_entries(libraries):
     for name in seq.CELLS:
         block = specify_of(name)
         paths = re.findall(r"\((?:(?:pos|neg)edge )?(\w+) => \(?(\w+)[^=]*= \(?([\d.]+)(?:, ([\d.]+))?\)?;", block)
-        wanted = verilog.path_delays(libraries["tt"], name)
+        wanted = verilog.path_delays(libraries["tt"], name, load=seq.CELLS[name].nominal_load)
         assert {(related, pin) for related, pin, *_ in paths} == set(wanted)
         for related, pin, first, second in paths:
             edges = wanted[related, pin]

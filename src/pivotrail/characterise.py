@@ -55,7 +55,7 @@ LOADS = (0.001, 0.0026, 0.005, 0.01, 0.02)
 
 # Index values must stay inside these, since the settling window and time step are sized for them.
 SLEW_RANGE = (0.005, 0.3)
-LOAD_RANGE = (0.0005, 0.03)
+LOAD_RANGE = (0.0005, 0.1)
 
 # library thresholds (per cent of the swing)
 DELAY_PCT = 50

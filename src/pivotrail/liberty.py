@@ -183,6 +183,7 @@ def sequential_cell_group(result, grid):
     from .sequential import CONSTRAINT_SLEWS
 
     cell = result.cell
+    grid = Grid(grid.slews, cell.loads)
     edges = {1: ("cell_rise", "rise_transition", "rise_power"), 0: ("cell_fall", "fall_transition", "fall_power")}
     pins = []
     for pin in cell.inputs:

@@ -23,7 +23,7 @@ EDGES = 64
 CLOCK_EDGE = 100e-12
 RELEASE = 1e-9
 FIRST_EDGE = 3e-9
-TMAX = 10e-12
+TMAX = 20e-12
 
 # load on each output: a row of GATES pvr_tdpl_and2_1 and its wire
 GATES = 8

@@ -17,6 +17,7 @@ from dataclasses import dataclass, field
 
 from .characterise import (
     EVENT_START,
+    LOADS,
     POINTS_FACTOR,
     SLEWS,
     STEP,
@@ -134,6 +135,8 @@ class Sequential:
     timing: dict  # related pin: Timing
     constraints: tuple = ()
     clocks: tuple = ()
+    loads: tuple = LOADS  # pF
+    nominal_load: float = 0.0026  # pF, the load of the Verilog view's path delays
 
 
 def muller(before, after, stored):
@@ -187,6 +190,9 @@ CELLS = {
             Constraint("min_pulse_width", "RESET_N", "RESET_N", 0, ("RESET_N", 0), ("RESET_N", 1)),
         ),
         clocks=("CLK",),
+        # a row of eight TDPL gates and 40 um of wire is 34 fF on EVAL and 51 fF on DISCHARGE
+        loads=(0.0026, 0.01, 0.02, 0.04, 0.08),
+        nominal_load=0.04,
     ),
 }
 
@@ -879,6 +885,6 @@ def results_of(cell, corner, area, benches, figures):
 
 
 def benches(cell, corner, netlist, grid=None, histories=None):
-    grid, histories = grid or Grid(), histories or Histories()
+    grid, histories = grid or Grid(loads=cell.loads), histories or Histories()
     return event_benches(cell, corner, netlist, grid, histories) + search_benches(cell, corner, netlist, grid, histories)
 

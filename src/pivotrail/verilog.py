@@ -101,7 +101,7 @@ def specify_lines(delays, inputs=PINS, outputs=OUTPUTS, kinds=None, checks=()):
     return lines
 
 
-def module_text(model, delays, command, inputs=PINS, outputs=OUTPUTS, kinds=None, checks=()):
+def module_text(model, delays, command, inputs=PINS, outputs=OUTPUTS, kinds=None, checks=(), load=NOMINAL_LOAD):
     """The functional model with a specify block before its endmodule."""
     text = model.read_text()
     match = re.search(r"(?s)^(module\b.*?)^endmodule\b", text, re.M)
@@ -109,7 +109,7 @@ def module_text(model, delays, command, inputs=PINS, outputs=OUTPUTS, kinds=None
         raise CharacteriseError(f"{model} holds no module")
     body = match.group(1).rstrip("\n").split("\n")
     notes = [f"// Path delays are those of the tt Liberty at {NOMINAL_SLEW * 1000:g} ps input slew "
-             f"and {NOMINAL_LOAD * 1000:g} fF load."]
+             f"and {load * 1000:g} fF load."]
     if checks:
         notes.append(f"// Timing checks are its limits at {NOMINAL_SLEW * 1000:g} ps on every pin.")
     return "\n".join([
@@ -131,12 +131,12 @@ def view_text(library, name, command):
     from . import liberty
 
     model = ROOT / "cells" / name / f"{name}.v"
-    delays = path_delays(library, name)
     if name in GATES:
-        return module_text(model, delays, command)
+        return module_text(model, path_delays(library, name), command)
     cell = CELLS[name]
-    return module_text(model, delays, command, cell.inputs, cell.outputs, liberty.timing_types(library, name),
-                       timing_checks(library, name))
+    return module_text(model, path_delays(library, name, load=cell.nominal_load), command, cell.inputs,
+                       cell.outputs, liberty.timing_types(library, name), timing_checks(library, name),
+                       cell.nominal_load)
 
 
 def main(argv=None, prog="python -m pivotrail.verilog"):

@@ -223,6 +223,27 @@ Constraint tables are indexed by 10, 60 and 240 ps, three of the five table slew
 (CLK) slews in rows and constrained slews in columns. Every entry is a bisection, and three points
 an axis kept the controller near its budget (see Run time below).
 
+### Load index of the controller
+
+The controller drives a row of gates: eight TDPL gates and 40 um of wire load EVAL with about
+34 fF and DISCHARGE with about 51 fF. Its output tables therefore have a load index of their own,
+2.6, 10, 20, 40 and 80 fF, and `max_capacitance` of 80 fF, where the other cells stop at 20 fF.
+The first controller tables of the second run stopped at 20 fF, so STA would have extrapolated
+at the rated load. The Verilog view of the controller takes its path delays at 40 fF, and those of
+the other cells stay at 2.6 fF.
+
+The table window and time step were first checked up to 20 fF (see Leaner settings below). At
+40 and 80 fF we ran the CLK rising and RESET_N falling tables of the controller at 10 and 240 ps
+once with the committed settings and once with reltol 1e-4, a 2.5 ps step and twice the window.
+Delays differed by 0.45 % at most at tt and 0.30 % at ss, slews by 0.55 % and 0.21 %, and
+energies by 0.33 % and 0.19 %. This used a scratch script (not committed) that builds the two
+benches through `sequential.event_benches` with a two-by-two grid and runs them.
+
+The committed views are those of the third run, `make characterise` (extraction, `pivotrail
+characterise` on 8 workers and `pivotrail specify`), with the new index. Every table of the TDPL
+gates and the C-element came out as in the second run. The controller's entries at 2.6 fF moved
+by 0.5 % at most, and the figures below are those of the committed views.
+
 ### What the tools accept
 
 For the controller we wrote the same cell in three forms with placeholder tables, read them with
@@ -377,7 +398,7 @@ each energy to 3 %, and both passed. Delays and slews are in ps, energies in fJ,
 |---|---:|---:|---:|
 | CLK to EVAL rising, delay | 389.92 | 390.21 | -0.07 % |
 | CLK to EVAL rising, slew | 55.14 | 54.60 | +0.99 % |
-| CLK to DISCHARGE rising, delay | 345.29 | 345.23 | +0.02 % |
+| CLK to DISCHARGE rising, delay | 345.30 | 345.23 | +0.02 % |
 | CLK to EVAL falling, delay | 436.42 | 436.39 | +0.01 % |
 | CLK to EVAL falling, slew | 52.97 | 52.39 | +1.10 % |
 | RESET_N to DISCHARGE falling, delay | 199.83 | 200.12 | -0.15 % |
@@ -398,8 +419,8 @@ Delays at 60 ps and 2.6 fF, limits at 60 ps on both pins, from the committed vie
 | CLK to EVAL, rising and falling | 389.9, 436.4 | 642.9, 715.8 |
 | CLK to DISCHARGE, rising and falling | 345.3, 413.7 | 566.2, 676.0 |
 | RESET_N to EVAL, DISCHARGE falling | 226.6, 199.8 | 353.7, 311.4 |
-| CLK high and low pulse | 183.9, 218.2 | 299.2, 348.3 |
-| RESET_N low pulse | 267.7 | 415.4 |
+| CLK high and low pulse | 184.4, 218.2 | 299.2, 348.3 |
+| RESET_N low pulse | 266.5 | 413.6 |
 | recovery, removal of RESET_N | -232.1, 235.1 | -375.1, 376.8 |
 
 | pin capacitance (fF) | tt | ss |
@@ -411,6 +432,10 @@ The extracted controller is about 1.6 times slower than its schematic. In a tria
 schematic, CLK to EVAL at tt took 251 ps rising and 257 ps falling at this point.
 
 ### Run time
+
+The third run, with the controller's wider load index, took 166.0 s of ngspice CPU for the
+controller at tt and 211.9 s at ss, against 130.2 s and 154.9 s in the second run. Its machine
+was shared with two other ngspice runs. The figures below are those of the second run.
 
 The second run took 141.8 s of wall time on 4 workers. ngspice time of each new cell, summed over
 its decks:
@@ -465,3 +490,13 @@ python -m pytest -q tests/test_sequential.py tests/test_characterise.py
 
 The extraction, repeated after the run, wrote the same four netlists. The last command runs all
 four hand decks.
+
+The third run, with the controller's load index of 2.6 to 80 fF, on the same layouts:
+
+```
+make characterise
+python -m pytest -q tests
+```
+
+Its sign-off, with the liberty, logic, arcs and rebuilt checks of the committed views, is the
+whole `signoff run signoff/central.toml` of CI.

@@ -55,7 +55,7 @@ below instantiates exactly this row.
 `benches/phase3.sp` runs the controller over 16 data cycles, 64 rising CLK edges at a 2 ns period
 with 100 ps clock edges, after a reset that ends 2 ns before the first edge. Each output drives
 the matching pin of eight pvr_tdpl_and2_1, whose inputs hold A = B = 0, and a 6.92 fF wire
-capacitor. The maximum time step is 10 ps. `src/pivotrail/phase.py` writes the deck and reads the
+capacitor. The maximum time step is 20 ps. `src/pivotrail/phase.py` writes the deck and reads the
 waveforms after the run. A step, from one rising CLK edge to the next, is an order error when
 the outputs were not settled at its edge, when not exactly one output crossed 50 % of the
 supply in it, when that crossing does not lead to the next step of the sequence, when the other
@@ -91,14 +91,24 @@ from the layouts of both cells.
 
 Both corners start in the charge step after reset, and every one of the 64 edges moves exactly
 one output to the next step. The wiring of the drawn cell adds 180 ps at tt and 320 ps at ss to
-the clock-to-output delay, most of it on the clock and slave nodes of the minimum-sized
-flip-flops. Even so, an output has settled 1.2 ns after its CLK edge at ss.
+the clock-to-output delay. Even so, an output has settled 1.2 ns after its CLK edge at ss.
 
-The bench ran at 4 ns first, and took 148 s at tt and 131 s at ss of one core. At 2 ns it takes
-67 s and 70 s, and the extracted figures at ss moved by less than 0.2 ps, so the bench now runs
-at 2 ns. Halving the maximum step to 5 ps at 2 ns and ss moved the delay by 0.1 ps and the slew
-by 0.1 ps. These 2 ns runs called `pivotrail.phase.run` with `Bench(period=2e-9)`, and
-`Bench(period=2e-9, tmax=5e-12)`, on the same extracted netlists.
+The bench ran at 4 ns with a 10 ps step first, and took 148 s at tt and 131 s at ss of one core.
+At 2 ns it took 67 s and 70 s, and the extracted figures at ss moved by less than 0.2 ps. Halving
+the step to 5 ps at 2 ns and ss moved the delay and the slew by 0.1 ps. Doubling it to 20 ps, as
+the committed deck does, moved them by 0.7 ps at most at either corner, and the run takes 35 s at
+tt and 40 s at ss. These trial runs called `pivotrail.phase.run` with `Bench(period=2e-9)` and
+the step as `tmax`, on the same extracted netlists.
+
+| period (ns) | step (ps) | corner | delay_ps | slew_ps | CPU (s) |
+|---:|---:|---|---:|---:|---:|
+| 4 | 10 | tt | 494.53 | 218.38 | 148 |
+| 2 | 10 | tt | 494.49 | 218.38 | 67 |
+| 2 | 20 | tt | 494.45 | 219.04 | 35 |
+| 4 | 10 | ss | 809.76 | 340.34 | 131 |
+| 2 | 10 | ss | 809.62 | 340.34 | 70 |
+| 2 | 5 | ss | 809.72 | 340.23 | 145 |
+| 2 | 20 | ss | 809.22 | 340.79 | 40 |
 
 ## Reset in either clock phase, and a stopped clock
 
