@@ -76,9 +76,10 @@ PYTHONPATH=src .venv/bin/python -m pivotrail.phase run cells/pvr_phase3_1/pvr_ph
     cells/pvr_tdpl_and2_1/pvr_tdpl_and2_1.spice --corner mos_tt --run-dir build/phase3-schematic/mos_tt
 ```
 
-and the same with `--corner mos_ss`. The extracted rows come from `signoff sim
+and the same with `--corner mos_ss`. The extracted rows at 4 ns come from `signoff sim
 signoff/central.toml phase3 --corner tt` (and `ss`) on the netlists that `signoff extract` wrote
-from the layouts of both cells.
+from the layouts of both cells, with a 10 ps step. The rows at 2 ns are the sign-off figures of
+the committed deck (20 ps step) in a run of `bash .ci/run` on a clean clone of commit 8a949ea.
 
 | netlists | period (ns) | corner | order_errors | min_gap_ps | delay_ps | slew_ps |
 |---|---:|---|---:|---:|---:|---:|
@@ -86,8 +87,8 @@ from the layouts of both cells.
 | schematic | 4 | ss (1.08 V, 125 °C) | 0 | 3989 | 492 | 264 |
 | extracted | 4 | tt (1.20 V, 25 °C) | 0 | 3965.2 | 494.5 | 218.4 |
 | extracted | 4 | ss (1.08 V, 125 °C) | 0 | 3940.3 | 809.8 | 340.3 |
-| extracted | 2 | tt (1.20 V, 25 °C) | 0 | 1965.2 | 494.5 | 218.4 |
-| extracted | 2 | ss (1.08 V, 125 °C) | 0 | 1940.4 | 809.6 | 340.3 |
+| extracted | 2 | tt (1.20 V, 25 °C) | 0 | 1964.8 | 494.4 | 219.0 |
+| extracted | 2 | ss (1.08 V, 125 °C) | 0 | 1940.5 | 809.2 | 340.8 |
 
 Both corners start in the charge step after reset, and every one of the 64 edges moves exactly
 one output to the next step. The wiring of the drawn cell adds 180 ps at tt and 320 ps at ss to
