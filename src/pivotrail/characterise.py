@@ -68,7 +68,9 @@ STEP = 2e-9
 QUICK_SLEW = 50e-12
 HISTORY_TMAX = 50e-12
 
-OPTIONS = ".option method=gear reltol=1e-4"
+# reltol 1e-3 moved no delay of the TDPL gates by more than 0.3 % against 1e-4, and saves an eighth
+# of their ngspice time
+OPTIONS = ".option method=gear reltol=1e-3"
 
 # Table runs end when the output and the supply current have settled after the event, which
 # takes longer for heavier loads and at ss. The time step grows with the load, since the output

@@ -16,7 +16,7 @@ module pvr_tdpl_and2_1 (A, A_N, B, B_N, EVAL, DISCHARGE, Y, Y_N);
     (EVAL => Y) = (0.286, 0.180);
     (DISCHARGE => Y) = (0.111, 0.159);
     (A_N => Y_N) = 0.270;
-    (B_N => Y_N) = 0.295;
+    (B_N => Y_N) = 0.294;
     (EVAL => Y_N) = (0.284, 0.187);
     (DISCHARGE => Y_N) = (0.114, 0.160);
   endspecify
