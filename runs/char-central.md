@@ -82,6 +82,7 @@ after ten times its nominal count of time points and must reach its end time.
 | slew thresholds | 20 % and 80 % |
 | input driver | straight ramp |
 | time step | 5 ps up to 2.6 fF, 7.5 ps at 5 fF, 10 ps above |
+| ngspice reltol | 1e-3 (1e-4 in the first run) |
 
 Internal energy is the supply's energy over the event window, less its standing current, less
 C VDD² for each output that rises. The charge step switches both outputs, and its energy is
@@ -92,6 +93,13 @@ events. EVAL now has a falling event too, and its capacitance is the mean of bot
 for the XOR gate at tt, against 3.380 fF from the rising edge alone). Leakage is the DC operating
 point from the node voltages after the history, in four states: charge with spacer inputs,
 evaluated (Y fired), discharge with every rail high, and release with spacer inputs.
+
+The TDPL gates now run at reltol 1e-3 to save CI time. We characterised both gates at tt and ss
+once at 1e-4 and once at 1e-3, each on 2 workers with a scratch script (not committed) that calls
+`characterise` with the deck option changed. No delay moved by more than 0.29 % (tt) and 0.18 %
+(ss), no slew by more than 0.18 %, no energy by more than 0.21 %, and the ngspice CPU fell from
+225 s to 198 s for both gates and corners. Doubling the time step as well cut it to 141 s, but
+moved slews by up to 8.5 % at ss, so the step stays as above.
 
 ## Results
 
