@@ -58,8 +58,9 @@ Findings of the design review
      - ``route_mismatch_pct`` at most 0.1, a second row bounding the NED difference between the
        routes at 0.05 points, a 2 ps maximum step and a recorded convergence run.
      - The ``*_routes`` and ``*_ned_routes`` rows of both central gates, and
-       ``runs/convergence-energy-and2.md`` and ``runs/convergence-energy-xor2.md`` (NED moves
-       by 0.0134 and 0.0096 points when the step is halved).
+       ``runs/convergence-energy-and2.md`` and ``runs/convergence-energy-xor2.md`` (with the
+       three-copy benches, NED moves by 0.0010 and 0.0133 points and ``ned_unequal_pct`` by
+       0.0016 and 0.0128 points when the step is halved).
      - covered for the central gates
    * - R5
      - With the output inverter inside the C-element, leaving B out of the NMOS stack lets A
@@ -217,16 +218,22 @@ Cases of the second review
        pick a slow discharge device.
      - The TDPL spread rows also hold with unequal output loads in both directions, covering the
        rail mismatch extracted from the routed slice, and the sizing objective includes them.
-     - Unequal-load bench rows and sizing objective.
-     - to come (energy benches), listed in ``signoff/pending``
+     - ``and2_spread_unequal`` and ``xor2_spread_unequal`` at tt and ss, from three copies of
+       each gate in one deck (equal loads of 2.6 fF, Y heavy and Y_N heavy with 12.6 fF), with
+       ``ned_unequal_pct`` at most 2.40 % (``runs/energy-central.md``). The routed central
+       block's rail pairs differ by at most 1.30 fF of wire (``6_final.spef`` of ``make block`` in
+       the CI run of commit 8a949ea).
+       The sizing objective comes with the sizing loop.
+     - fixed for the benches of the central gates; the sizing objective and the slice's rail
+       difference are listed in ``signoff/pending``
    * - S2
      - At a handover (R1 released while R2 waits) with a heavy load on G1 and a light one on G2,
        G2 can rise before G1 has fallen, and the exclusion rows only bisect near-simultaneous
        requests.
      - Each latch side is held until the other grant is low, and ``both_max_v`` also covers
        handovers in both directions with unequal grant loads.
-     - Mutex handover rows.
-     - to come (pvr_mutex_1), listed in ``signoff/pending``
+     - Mutex handover rows and the ``mutex_no_interlock`` fault.
+     - to come (pvr_mutex_1), both listed in ``signoff/pending``
    * - S3
      - The unselected dynamic node sags while the always-on device joins the DPDN tops, and its
        output inverter can pulse the false rail early in evaluate; a downstream gate in evaluate
@@ -237,3 +244,54 @@ Cases of the second review
        ``runs/protocol-xor2-schematic.md``) and the energy benches' ``eval_errors`` rows. The
        false rail peaked at 3 mV in every schematic run.
      - fixed in the measurement; the case did not occur in any run so far
+
+Findings of the review of the second review's changes
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 26 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - T1
+     - At 12.9 core-minutes per cell, twelve cells and two blocks come to about 170
+       core-minutes, well over 60 minutes on a 2-core machine.
+     - high
+     - A cap of 7 core-minutes per cell (14 for the full adder), the cost of the landed gates
+       brought down first, and the CPU per stage reported by every issue that adds a cell.
+     - The cost profile and the two-core CI record in ``runs/``.
+     - T1_STATUS
+   * - T2
+     - NED over an unequal-load copy alone loosens as the extra load grows, since that load adds
+       the same energy to every cycle and raises the mean.
+     - medium
+     - ``ned_unequal_pct`` divides the spread of the worse unequal copy by the mean of the equal
+       copy, all three copies in one deck.
+     - The unequal-load rows and unit cases of ``ned_unequal_pct`` with hand values.
+     - covered for the central gates (``tests/test_energy.py`` and both rows at tt and ss)
+   * - T3
+     - The comparison asked for SABL unequal-load figures that no bench printed.
+     - medium
+     - The SABL benches use the same three copies and print the same figures.
+     - The SABL energy benches.
+     - to come (SABL gates), listed in ``signoff/pending``
+   * - T4
+     - The handover interlock lets go at its inverter's trip point, and a 20 fF grant at ss is
+       still near 0.2 V when the other grant rises, so the clean mutex would fail its own row.
+     - high
+     - A low-threshold interlock inverter and grant drivers sized for 20 fF at ss, settled by a
+       hand calculation and a short handover run before layout.
+     - The handover row at tt and ss.
+     - to come (pvr_mutex_1), listed in ``signoff/pending``
+   * - T5
+     - A 5 % gain on a NED near 0.9 % is 0.045 points, inside the route and step tolerances, so
+       the best of 96 candidates favours its own numerical error.
+     - medium
+     - The gain must be at least 5 % and 0.1 points, with both points rerun at half the step.
+     - The sizing proof in CI.
+     - to come (sizing loop), listed in ``signoff/pending``

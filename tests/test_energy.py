@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from pivotrail import energy, protocol
-from pivotrail.energy import EnergyError, Result, ned, nsd, route_mismatch
+from pivotrail.energy import CopyResult, EnergyError, Result, ned, ned_unequal, nsd, route_mismatch
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -22,7 +22,11 @@ VDD = 1.2
 # bounds of the spec rows, which judge the printed figures
 ROUTE_MISMATCH_MAX = 0.1
 NED_ROUTE_DIFF_MAX = 0.05
+NED_UNEQUAL_MAX = 3.0
+EVAL_ERRORS_MAX = 0
 CAPACITOR_ERROR_MAX = 1.0
+
+COPIES = ["equal", "y_heavy", "y_n_heavy"]
 
 
 # input sequence
@@ -106,11 +110,19 @@ def test_route_counts_must_match():
         route_mismatch([1.0, 1.0], [1.0])
 
 
-def result(energies, integrated, flags=None, delays=None):
-    bench = energy.cell_bench("pvr_tdpl_and2_1", PORTS)
+def copy_result(name, energies, integrated=None, flags=None, delays=None):
     count = len(energies)
-    return Result(bench, VDD, energies, integrated, flags or [False] * count,
-                  delays or [100e-12] * count)
+    return CopyResult(name, list(energies), list(integrated or energies), flags or [False] * count,
+                      delays or [100e-12] * count)
+
+
+def result(energies, integrated, flags=None, delays=None, **unequal):
+    """A run whose equal copy has these figures, and whose unequal copies are route-exact copies
+    of its energies unless given by name."""
+    bench = energy.cell_bench("pvr_tdpl_and2_1", PORTS)
+    copies = [copy_result("equal", energies, integrated, flags, delays)]
+    copies += [unequal.get(name) or copy_result(name, energies) for name in COPIES[1:]]
+    return Result(bench, VDD, copies)
 
 
 def test_ned_route_difference_at_bound():
@@ -130,6 +142,135 @@ def test_figures_come_from_the_measure_route():
     assert figures["route_mismatch_pct"] == pytest.approx(100 * 2 / 12)
 
 
+# the unequal copies
+
+def test_ned_unequal_by_hand():
+    # The equal copy draws 40, 41, 39 and 40 fJ, a mean of 40 fJ. The Y-heavy copy spreads from
+    # 50.0 to 51.0 fJ, 1.0 fJ or 2.5 % of 40 fJ. The Y_N-heavy copy spreads from 49.9 to 51.1 fJ,
+    # 1.2 fJ or 3.0 %. The worse copy sets ned_unequal_pct at 3.0 %.
+    equal = [40e-15, 41e-15, 39e-15, 40e-15]
+    y_heavy = [50.0e-15, 51.0e-15, 50.5e-15, 50.2e-15]
+    y_n_heavy = [49.9e-15, 50.3e-15, 51.1e-15, 50.0e-15]
+    assert ned_unequal(equal, [y_heavy, y_n_heavy]) == pytest.approx(3.0, rel=1e-9)
+
+    figures = result(equal, equal, y_heavy=copy_result("y_heavy", y_heavy),
+                     y_n_heavy=copy_result("y_n_heavy", y_n_heavy)).figures()
+    assert figures["ned_unequal_pct"] == pytest.approx(3.0, rel=1e-9)
+    assert figures["spread_y_heavy_pct"] == pytest.approx(2.5, rel=1e-9)
+    assert figures["spread_y_n_heavy_pct"] == pytest.approx(3.0, rel=1e-9)
+    assert figures["e_min_fj"] == pytest.approx(39.0) and figures["e_max_fj"] == pytest.approx(41.0)
+    assert figures["e_min_y_heavy_fj"] == pytest.approx(50.0)
+    assert figures["e_max_y_heavy_fj"] == pytest.approx(51.0)
+    assert figures["e_min_y_n_heavy_fj"] == pytest.approx(49.9)
+    assert figures["e_max_y_n_heavy_fj"] == pytest.approx(51.1)
+    assert figures["e_mean_y_n_heavy_fj"] == pytest.approx(50.325)
+
+    # the equal copy's own figures are those of its energies alone
+    assert figures["e_mean_fj"] == pytest.approx(40.0)
+    assert figures["ned_pct"] == pytest.approx(100 * 2 / 41)
+
+
+WORSE = [51.2e-15, 50.0e-15, 50.4e-15, 50.6e-15]
+OTHER = [50.2e-15, 50.4e-15, 50.0e-15, 50.3e-15]
+
+
+@pytest.mark.parametrize("y_heavy, y_n_heavy", [(WORSE, OTHER), (OTHER, WORSE)])
+def test_worse_unequal_copy_first_and_last(y_heavy, y_n_heavy):
+    # equal copy at 40 fJ; WORSE spreads by 1.2 fJ (3 %), OTHER by 0.4 fJ (1 %)
+    equal = [40e-15] * 4
+    assert ned_unequal(equal, [y_heavy, y_n_heavy]) == pytest.approx(3.0, rel=1e-9)
+    figures = result(equal, equal, y_heavy=copy_result("y_heavy", y_heavy),
+                     y_n_heavy=copy_result("y_n_heavy", y_n_heavy)).figures()
+    assert figures["ned_unequal_pct"] == pytest.approx(3.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("energies", [
+    [123.0, 120.0, 121.0, 122.0],
+    [121.0, 122.0, 120.0, 123.0],
+])
+def test_unequal_extremes_first_and_last(energies):
+    assert ned_unequal([100.0, 100.0], [energies]) == pytest.approx(3.0, rel=1e-12)
+
+
+def test_ned_unequal_at_bound():
+    # a spread of 3 units on an equal mean of 100
+    figures = result([100.0, 100.0], [100.0, 100.0], y_heavy=copy_result("y_heavy", [120.0, 123.0])).figures()
+    assert figures["ned_unequal_pct"] <= NED_UNEQUAL_MAX
+
+    figures = result([100.0, 100.0], [100.0, 100.0], y_heavy=copy_result("y_heavy", [120.0, 123.0001])).figures()
+    assert figures["ned_unequal_pct"] > NED_UNEQUAL_MAX
+    assert float(f"{figures['ned_unequal_pct']:.10g}") > NED_UNEQUAL_MAX
+
+
+def test_ned_unequal_is_relative_to_the_equal_mean():
+    # the same spread of 3 units counts twice as much on an equal mean of 50
+    assert ned_unequal([50.0, 50.0], [[120.0, 123.0]]) == pytest.approx(6.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("equal, unequal", [
+    ([], [[1.0]]),
+    ([1.0], []),
+    ([1.0], [[1.0, float("nan")]]),
+    ([1.0, 0.0], [[1.0]]),
+])
+def test_bad_unequal_energies_raise(equal, unequal):
+    with pytest.raises(EnergyError):
+        ned_unequal(equal, unequal)
+
+
+@pytest.mark.parametrize("name", COPIES[1:])
+def test_route_mismatch_covers_unequal_copies(name):
+    measured = [1000.0, 1010.0]
+    exact = result(measured, measured, **{name: copy_result(name, measured, [1001.0, 1010.0])}).figures()
+    assert exact["route_mismatch_pct"] == pytest.approx(0.1, rel=1e-9)
+    assert exact["route_mismatch_pct"] <= ROUTE_MISMATCH_MAX
+
+    past = result(measured, measured, **{name: copy_result(name, measured, [1001.0001, 1010.0])}).figures()
+    assert past["route_mismatch_pct"] > ROUTE_MISMATCH_MAX
+
+
+@pytest.mark.parametrize("name", COPIES[1:])
+def test_ned_route_difference_covers_unequal_copies(name):
+    # The equal copy's mean is 100 by both routes. The unequal copy spreads by 10 units (10 %)
+    # by .measure, and by 9.95 units by numpy, 0.05 points apart.
+    equal = [100.0, 100.0]
+    figures = result(equal, equal, **{name: copy_result(name, [120.0, 130.0], [120.0, 129.95])}).figures()
+    assert figures["ned_route_diff_pts"] == pytest.approx(0.05, rel=1e-9)
+
+    figures = result(equal, equal, **{name: copy_result(name, [120.0, 130.0], [120.0, 129.9499])}).figures()
+    assert figures["ned_route_diff_pts"] > NED_ROUTE_DIFF_MAX
+
+
+@pytest.mark.parametrize("name", COPIES)
+def test_one_error_in_any_copy_fails(name):
+    flags = [False, False, True]
+    if name == "equal":
+        run = result([1.0] * 3, [1.0] * 3, flags=flags)
+    else:
+        run = result([1.0] * 3, [1.0] * 3, **{name: copy_result(name, [1.0] * 3, flags=flags)})
+    assert run.figures()["eval_errors"] == 1 > EVAL_ERRORS_MAX
+
+
+def test_eval_errors_take_the_worst_copy():
+    figures = result([1.0] * 3, [1.0] * 3, flags=[True, False, False],
+                     y_n_heavy=copy_result("y_n_heavy", [1.0] * 3, flags=[True, True, False])).figures()
+    assert figures["eval_errors"] == 2
+
+
+def test_delay_is_the_equal_copy():
+    slow = copy_result("y_heavy", [1.0] * 2, delays=[300e-12, 310e-12])
+    figures = result([1.0] * 2, [1.0] * 2, delays=[100e-12, 120e-12], y_heavy=slow).figures()
+    assert figures["delay_ps"] == pytest.approx(120.0)
+    assert figures["delay_y_heavy_ps"] == pytest.approx(310.0)
+
+
+def test_a_run_needs_every_copy():
+    bench = energy.cell_bench("pvr_tdpl_and2_1", PORTS)
+    run = Result(bench, VDD, [copy_result("equal", [1.0]), copy_result("y_heavy", [1.0])])
+    with pytest.raises(EnergyError, match="copies equal, y_heavy, not equal, y_heavy, y_n_heavy"):
+        run.figures()
+
+
 @pytest.mark.parametrize("delays, worst", [
     ([150e-12, 100e-12, 120e-12], 150.0),
     ([100e-12, 120e-12, 150e-12], 150.0),
@@ -146,26 +287,126 @@ def test_no_delay_without_an_evaluation():
     assert figures["eval_errors"] == 2
 
 
+# charges read from logs
+
+def case_bench():
+    return energy.cell_bench("pvr_tdpl_and2_1", PORTS)
+
+
+def test_charges_of_every_copy():
+    text = (CASES / "energy-log-good.txt").read_text()
+    bench = case_bench()
+    charges = {copy.name: energy.parse_charges(text, bench, copy) for copy in bench.copies}
+    assert list(charges) == COPIES
+    assert all(len(values) == 16 for values in charges.values())
+    assert charges["equal"][0] == pytest.approx(-3.66174e-14)
+    assert charges["y_n_heavy"][15] == pytest.approx(-4.87648e-14)
+
+
+def test_log_without_a_copy():
+    text = (CASES / "energy-log-missing-copy.txt").read_text()
+    bench = case_bench()
+    assert len(energy.parse_charges(text, bench, bench.copies[1])) == 16
+    with pytest.raises(EnergyError, match="no charge measurements of copy y_n_heavy"):
+        energy.parse_charges(text, bench, bench.copies[2])
+
+
+def test_garbled_log():
+    text = (CASES / "energy-log-garbled.txt").read_text()
+    bench = case_bench()
+    with pytest.raises(EnergyError, match="unparsed measurement line: q_y_heavy_9"):
+        energy.parse_charges(text, bench, bench.copies[1])
+
+
 # deck writer
 
-def test_deck_sets_threads_and_step():
+def and2_deck():
     bench = energy.cell_bench("pvr_tdpl_and2_1", PORTS)
-    text = energy.signoff_deck(bench, "pivotrail energy-deck pvr_tdpl_and2_1 --out x.sp")
+    return bench, energy.signoff_deck(bench, "pivotrail energy-deck pvr_tdpl_and2_1 --out x.sp")
+
+
+def test_deck_sets_threads_and_step():
+    _, text = and2_deck()
     lines = text.splitlines()
 
     assert lines[0].startswith("* pvr_tdpl_and2_1")
     assert lines[1].startswith("* Generated by `pivotrail energy-deck")
     assert re.search(r"^\.control\n(.*\n)*?set num_threads=1\n(.*\n)*?\.endc", text, re.M)
     assert re.search(r"^\.tran 2e-12 6\.8e-08 0 2e-12$", text, re.M)
-    assert "Vcell vcell 0 {vdd}" in lines
-    assert "Xdut a a_n b b_n eval discharge y y_n vcell 0 pvr_tdpl_and2_1" in lines
     assert not re.search(r"^\.(lib|temp|include)\b", text, re.M | re.I)
 
-    windows = re.findall(r"^\.measure tran q_(\d+) integ i\(vcell\) from=(\S+) to=(\S+)$", text, re.M)
-    assert [int(cycle) for cycle, *_ in windows] == list(range(1, 17))
-    for cycle, start, end in windows:
-        assert float(start) == pytest.approx(4e-9 * int(cycle))
-        assert float(end) == pytest.approx(4e-9 * (int(cycle) + 1))
+
+def test_deck_has_three_copies():
+    _, text = and2_deck()
+    instances = re.findall(r"^(X\S+) (.*) (\S+)$", text, re.M)
+    assert [name for name, *_ in instances] == ["Xequal", "Xy_heavy", "Xy_n_heavy"]
+    assert {cell for *_, cell in instances} == {"pvr_tdpl_and2_1"}
+    for (name, nodes, _), copy in zip(instances, COPIES):
+        assert nodes.split() == ["a", "a_n", "b", "b_n", "eval", "discharge",
+                                 f"{copy}_y", f"{copy}_y_n", f"{copy}_vdd", "0"]
+
+
+def test_each_copy_on_its_own_supply():
+    _, text = and2_deck()
+    supplies = re.findall(r"^V(\S+) (\S+) 0 \{vdd\}$", text, re.M)
+    assert supplies == [(copy, f"{copy}_vdd") for copy in COPIES]
+
+    # a supply node reaches its source and its copy's VDD pin, and nothing else
+    for copy in COPIES:
+        users = [line.split()[0] for line in text.splitlines() if f"{copy}_vdd" in line.split()]
+        assert users == [f"V{copy}", f"X{copy}"]
+
+    # each copy's charge comes from its own source, over the same 16 windows
+    for copy in COPIES:
+        windows = re.findall(rf"^\.measure tran q_{copy}_(\d+) integ i\(v{copy}\) from=(\S+) to=(\S+)$",
+                             text, re.M)
+        assert [int(cycle) for cycle, *_ in windows] == list(range(1, 17))
+        for cycle, start, end in windows:
+            assert float(start) == pytest.approx(4e-9 * int(cycle))
+            assert float(end) == pytest.approx(4e-9 * (int(cycle) + 1))
+    assert len(re.findall(r"^\.measure tran q_", text, re.M)) == 48
+    assert re.search(r"^wrdata energy\.dat i\(vequal\) i\(vy_heavy\) i\(vy_n_heavy\) ", text, re.M)
+
+
+def test_deck_loads():
+    _, text = and2_deck()
+    loads = dict(re.findall(r"^C\S+ (\S+) 0 (\S+)$", text, re.M))
+    assert loads == {
+        "equal_y": "2.6f", "equal_y_n": "2.6f",
+        "y_heavy_y": "12.6f", "y_heavy_y_n": "2.6f",
+        "y_n_heavy_y": "2.6f", "y_n_heavy_y_n": "12.6f",
+    }
+
+
+def test_deck_reads_back():
+    bench, text = and2_deck()
+    read = energy.read_deck_bench(text)
+    assert read.subckt == "pvr_tdpl_and2_1" and read.inputs == ["A", "B"]
+    assert [(copy.name, copy.loads) for copy in read.copies] == [
+        ("equal", (2.6, 2.6)), ("y_heavy", (12.6, 2.6)), ("y_n_heavy", (2.6, 12.6))]
+    assert read.step == pytest.approx(1e-9) and read.tmax == pytest.approx(2e-12)
+
+
+def test_step_reads_back(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "energy.sp"
+    energy.deck_main(["pvr_tdpl_and2_1", "--step", "0.8", "--heavy", "20", "--out", str(out)])
+    bench = energy.read_deck_bench(out.read_text())
+    assert bench.step == pytest.approx(0.8e-9)
+    assert bench.window(1) == pytest.approx((3.2e-9, 6.4e-9))
+    assert bench.copies[2].loads == (2.6, 20.0)
+
+
+@pytest.mark.parametrize("change, match", [
+    (("Xy_heavy ", "Xspare "), "lacks the cell copies y_heavy"),
+    (("Cy_n_heavy_y_n y_n_heavy_y_n 0 12.6f", "Cy_n_heavy_y_n y_n_heavy_y_n 0 2.6f"), "copy y_n_heavy has loads"),
+    (("Cequal_y equal_y 0 2.6f\n", ""), "no load capacitor on equal_y"),
+])
+def test_deck_with_a_wrong_copy(change, match):
+    _, text = and2_deck()
+    assert change[0] in text
+    with pytest.raises(EnergyError, match=match):
+        energy.read_deck_bench(text.replace(*change))
 
 
 def pwl_points(text, name):
@@ -175,8 +416,7 @@ def pwl_points(text, name):
 
 
 def test_deck_drives_the_sequence():
-    bench = energy.cell_bench("pvr_tdpl_and2_1", PORTS)
-    text = energy.signoff_deck(bench, "test")
+    bench, text = and2_deck()
     rails = {name: pwl_points(text, name) for name in ("a", "a_n", "b", "b_n", "eval", "discharge")}
     for cycle, value in enumerate(bench.values):
         middle = (4 * cycle + 1.5) * energy.STEP
@@ -203,6 +443,12 @@ def test_committed_deck_is_current(cell, deck, tmp_path, monkeypatch):
     assert committed[1] == f"* Generated by `{command}`, do not edit by hand."
 
 
+def test_capacitor_deck_has_one_supply():
+    text = energy.signoff_deck(energy.capacitor_bench(), "test")
+    assert re.findall(r"^V\S+ \S+ 0 \{vdd\}$", text, re.M) == ["Vcell vcell 0 {vdd}"]
+    assert len(re.findall(r"^\.measure tran q_\d+ integ i\(vcell\) ", text, re.M)) == 16
+
+
 # a written run folder with known waveforms
 
 def step_waveform(levels, bench, high=VDD):
@@ -210,13 +456,23 @@ def step_waveform(levels, bench, high=VDD):
     return [float(word) for word in words[0::2]], [float(word) for word in words[1::2]]
 
 
+def by_copy(value, default):
+    """Per copy, the list given for it by name, the list given for all copies, or the default."""
+    if isinstance(value, dict):
+        return {copy: value.get(copy, default) for copy in COPIES}
+    return {copy: value or default for copy in COPIES}
+
+
 def write_run(folder, charges=None, delays=None, levels=None, peaks=None, tops=None, dt=10e-12):
-    """Deck, log and waveforms of a run of the AND gate that signoff would leave."""
+    """Deck, log and waveforms of a run of the AND gate that signoff would leave.
+
+    Each keyword holds one list for every copy, or a dict of lists by copy name."""
     bench = energy.cell_bench("pvr_tdpl_and2_1", PORTS)
     cycles = bench.cycles
-    charges = charges or [30e-15] * cycles
-    delays = delays or [100e-12] * cycles
-    tops = tops or [VDD] * cycles
+    charges = by_copy(charges, [30e-15] * cycles)
+    delays = by_copy(delays, [100e-12] * cycles)
+    tops = by_copy(tops, [VDD] * cycles)
+    levels, peaks = by_copy(levels, None), by_copy(peaks, None)
     expected = protocol.expected_values(bench.subckt, bench.values[1:])
     time = np.round(np.arange(0, bench.tstop + dt / 2, dt), 15)
 
@@ -228,24 +484,28 @@ def write_run(folder, charges=None, delays=None, levels=None, peaks=None, tops=N
         columns[f"v({name})"] = np.interp(time, *step_waveform(rail, bench))
 
     # a triangle of current in evaluate carries each cycle's charge
-    current = np.zeros_like(time)
-    outputs = {"y": np.zeros_like(time), "y_n": np.zeros_like(time)}
-    for cycle in range(1, cycles + 1):
-        start, end = bench.evaluate(cycle)
-        middle = (start + end) / 2
-        current -= np.interp(time, [start, middle, end], [0, 2 * charges[cycle - 1] / bench.step, 0])
-        # a missing delay puts the output's rise past the end of evaluate
-        delay = delays[cycle - 1] if delays[cycle - 1] is not None else 2 * bench.step
-        arrival = start + bench.edge / 2 + delay
-        rail = "y" if expected[cycle - 1] else "y_n"
-        other = "y_n" if expected[cycle - 1] else "y"
-        outputs[rail] += np.interp(time, [arrival - 10e-12, arrival + 10e-12, end, end + 20e-12,
-                                          end + 2 * bench.step, end + 2 * bench.step + 20e-12],
-                                   [0, tops[cycle - 1], tops[cycle - 1], VDD, VDD, 0])
-        outputs[other] += np.interp(time, [end, end + 20e-12, end + 2 * bench.step,
-                                           end + 2 * bench.step + 20e-12], [0, VDD, VDD, 0])
-    columns[f"i({energy.SUPPLY})"] = current
-    columns["v(y)"], columns["v(y_n)"] = outputs["y"], outputs["y_n"]
+    for copy in bench.copies:
+        current = np.zeros_like(time)
+        outputs = {"y": np.zeros_like(time), "y_n": np.zeros_like(time)}
+        for cycle in range(1, cycles + 1):
+            start, end = bench.evaluate(cycle)
+            middle = (start + end) / 2
+            current -= np.interp(time, [start, middle, end],
+                                 [0, 2 * charges[copy.name][cycle - 1] / bench.step, 0])
+
+            # a missing delay puts the output's rise past the end of evaluate
+            delay = delays[copy.name][cycle - 1]
+            arrival = start + bench.edge / 2 + (2 * bench.step if delay is None else delay)
+            top = tops[copy.name][cycle - 1]
+            rail, other = ("y", "y_n") if expected[cycle - 1] else ("y_n", "y")
+            outputs[rail] += np.interp(time, [arrival - 10e-12, arrival + 10e-12, end, end + 20e-12,
+                                              end + 2 * bench.step, end + 2 * bench.step + 20e-12],
+                                       [0, top, top, VDD, VDD, 0])
+            outputs[other] += np.interp(time, [end, end + 20e-12, end + 2 * bench.step,
+                                               end + 2 * bench.step + 20e-12], [0, VDD, VDD, 0])
+        columns[copy.current] = current
+        for name, values in outputs.items():
+            columns[f"v({copy.output(name)})"] = values
 
     header = ["time", *bench.columns]
     rows = np.column_stack([time] + [columns[name] for name in bench.columns])
@@ -253,16 +513,20 @@ def write_run(folder, charges=None, delays=None, levels=None, peaks=None, tops=N
     (folder / energy.DATA_NAME).write_text("\n".join(lines) + "\n")
 
     log = ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000", ""]
-    for cycle in range(1, cycles + 1):
-        start, end = bench.window(cycle)
-        log.append(f"q_{cycle} = {-charges[cycle - 1]:.6e} from= {start:.6e} to= {end:.6e}")
-    for cycle in range(1, cycles + 1):
-        bit = expected[cycle - 1]
-        pair = levels[cycle - 1] if levels else ((VDD, 0.0) if bit else (0.0, VDD))
-        peak = peaks[cycle - 1] if peaks else ((VDD, 0.003) if bit else (0.003, VDD))
-        for name, level, top in zip(("y", "y_n"), pair, peak):
-            log.append(f"lvl_{name}_{cycle} = {level!r}")
-            log.append(f"peak_{name}_{cycle} = {top!r} at= 1e-09")
+    for copy in bench.copies:
+        for cycle in range(1, cycles + 1):
+            start, end = bench.window(cycle)
+            log.append(f"q_{copy.name}_{cycle} = {-charges[copy.name][cycle - 1]:.6e} "
+                       f"from= {start:.6e} to= {end:.6e}")
+    for copy in bench.copies:
+        for cycle in range(1, cycles + 1):
+            bit = expected[cycle - 1]
+            given = levels[copy.name], peaks[copy.name]
+            pair = given[0][cycle - 1] if given[0] else ((VDD, 0.0) if bit else (0.0, VDD))
+            peak = given[1][cycle - 1] if given[1] else ((VDD, 0.003) if bit else (0.003, VDD))
+            for name, level, top in zip(("y", "y_n"), pair, peak):
+                log.append(f"lvl_{copy.output(name)}_{cycle} = {level!r}")
+                log.append(f"peak_{copy.output(name)}_{cycle} = {top!r} at= 1e-09")
     log.append(f"tend = {bench.tstop:.6e}")
     (folder / "run.log").write_text("\n".join(log) + "\n")
     (folder / "run.sp").write_text(energy.signoff_deck(bench, "test"))
@@ -274,14 +538,25 @@ def analyse(folder):
 
 
 def test_written_run(tmp_path):
-    charges = [30e-15] * 16
-    charges[0], charges[-1] = 31e-15, 29e-15
-    write_run(tmp_path, charges=charges)
+    # The equal copy has a mean of 30 fC. The Y-heavy copy spreads by 1 fC, 3.33 % of that,
+    # and the Y_N-heavy copy by 0.3 fC, 1 %.
+    equal = [30e-15] * 16
+    equal[0], equal[-1] = 31e-15, 29e-15
+    y_heavy = [40e-15] * 16
+    y_heavy[7] = 41e-15
+    y_n_heavy = [40e-15] * 16
+    y_n_heavy[0], y_n_heavy[15] = 40.1e-15, 39.8e-15
+    write_run(tmp_path, charges={"equal": equal, "y_heavy": y_heavy, "y_n_heavy": y_n_heavy})
     figures = analyse(tmp_path).figures()
     assert figures["eval_errors"] == 0
     assert figures["e_mean_fj"] == pytest.approx(VDD * 30, rel=1e-6)
     assert figures["ned_pct"] == pytest.approx(100 * 2 / 31, rel=1e-6)
+    assert figures["ned_unequal_pct"] == pytest.approx(100 / 30, rel=1e-6)
+    assert figures["spread_y_n_heavy_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["e_max_y_heavy_fj"] == pytest.approx(VDD * 41, rel=1e-6)
+    assert figures["e_min_y_n_heavy_fj"] == pytest.approx(VDD * 39.8, rel=1e-6)
     assert figures["route_mismatch_pct"] < 1e-4
+    assert figures["ned_route_diff_pts"] < 1e-4
     assert figures["delay_ps"] == pytest.approx(100, abs=0.01)
 
 
@@ -299,9 +574,22 @@ def test_late_output_is_an_eval_error(tmp_path, where):
     delays[where] = None
     write_run(tmp_path, delays=delays)
     run = analyse(tmp_path)
-    assert run.flags == [cycle == where for cycle in range(16)]
+    for copy in run.copies:
+        assert copy.flags == [cycle == where for cycle in range(16)]
     assert run.figures()["eval_errors"] == 1
     assert run.figures()["delay_ps"] == pytest.approx(100, abs=0.01)
+
+
+@pytest.mark.parametrize("name", COPIES[1:])
+def test_late_output_of_an_unequal_copy(tmp_path, name):
+    delays = [100e-12] * 16
+    delays[9] = None
+    write_run(tmp_path, delays={name: delays})
+    run = analyse(tmp_path)
+    assert [sum(copy.flags) for copy in run.copies] == [int(copy == name) for copy in COPIES]
+    figures = run.figures()
+    assert figures["eval_errors"] == 1
+    assert figures["delay_ps"] == pytest.approx(100, abs=0.01)
 
 
 @pytest.mark.parametrize("top, flagged", [(VDD / 2, False), (VDD / 2 - 1e-6, True)])
@@ -312,19 +600,19 @@ def test_output_crossing_at_half_supply(tmp_path, top, flagged):
     delays = [100e-12] * 16
     delays[5] = 105e-12
     write_run(tmp_path, delays=delays, tops=tops)
-    run = analyse(tmp_path)
-    assert run.flags == [cycle == 5 and flagged for cycle in range(16)]
+    equal = analyse(tmp_path).copies[0]
+    assert equal.flags == [cycle == 5 and flagged for cycle in range(16)]
     if not flagged:
-        assert run.delays[5] == pytest.approx(115e-12, abs=1e-15)
+        assert equal.delays[5] == pytest.approx(115e-12, abs=1e-15)
 
 
 def test_output_before_its_inputs_is_an_eval_error(tmp_path):
     delays = [100e-12] * 16
     delays[3] = -5e-12
     write_run(tmp_path, delays=delays)
-    run = analyse(tmp_path)
-    assert run.flags == [cycle == 3 for cycle in range(16)]
-    assert run.delays[3] is None
+    equal = analyse(tmp_path).copies[0]
+    assert equal.flags == [cycle == 3 for cycle in range(16)]
+    assert equal.delays[3] is None
 
 
 @pytest.mark.parametrize("offset, errors", [(0.0, 1), (1e-6, 0)])
@@ -343,31 +631,49 @@ def test_false_rail_peak_is_an_eval_error(tmp_path):
     expected = protocol.expected_values(bench.subckt, bench.values[1:])
     peaks = [(VDD, 0.003) if bit else (0.003, VDD) for bit in expected]
     peaks[0] = (VDD, 0.1 * VDD) if expected[0] else (0.1 * VDD, VDD)
-    write_run(tmp_path, peaks=peaks)
-    assert analyse(tmp_path).flags[0]
+    write_run(tmp_path, peaks={"y_heavy": peaks})
+    run = analyse(tmp_path)
+    assert [copy.flags[0] for copy in run.copies] == [False, True, False]
+    assert run.figures()["eval_errors"] == 1
 
 
 def test_missing_measure(tmp_path):
     write_run(tmp_path)
     log = tmp_path / "run.log"
-    log.write_text(re.sub(r"(?m)^q_7 = .*\n", "", log.read_text()))
-    with pytest.raises(EnergyError, match="missing measurements: q_7"):
+    log.write_text(re.sub(r"(?m)^q_y_n_heavy_7 = .*\n", "", log.read_text()))
+    with pytest.raises(EnergyError, match="missing measurements: q_y_n_heavy_7$"):
+        analyse(tmp_path)
+
+
+def test_run_log_without_a_copy(tmp_path):
+    write_run(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text(re.sub(r"(?m)^q_y_heavy_\d+ = .*\n", "", log.read_text()))
+    with pytest.raises(EnergyError, match="no charge measurements of copy y_heavy"):
+        analyse(tmp_path)
+
+
+def test_run_log_without_a_copy_s_levels(tmp_path):
+    write_run(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text(re.sub(r"(?m)^(lvl|peak)_y_n_heavy_\w+ = .*\n", "", log.read_text()))
+    with pytest.raises(protocol.ProtocolError, match=r"missing measurements: (\S+, )*lvl_y_n_heavy_y_1(,|$)"):
         analyse(tmp_path)
 
 
 def test_failed_measure(tmp_path):
     write_run(tmp_path)
     log = tmp_path / "run.log"
-    log.write_text(re.sub(r"(?m)^q_7 = .*$", "q_7 = failed", log.read_text()))
-    with pytest.raises(protocol.ProtocolError, match="q_7 = failed"):
+    log.write_text(re.sub(r"(?m)^q_equal_7 = .*$", "q_equal_7 = failed", log.read_text()))
+    with pytest.raises(protocol.ProtocolError, match="q_equal_7 = failed"):
         analyse(tmp_path)
 
 
 def test_garbled_measure(tmp_path):
     write_run(tmp_path)
     log = tmp_path / "run.log"
-    log.write_text(re.sub(r"(?m)^q_7 = (\S+)", r"q_7 = \1x", log.read_text()))
-    with pytest.raises(EnergyError, match="unparsed measurement line: q_7"):
+    log.write_text(re.sub(r"(?m)^q_y_heavy_7 = (\S+)", r"q_y_heavy_7 = \1x", log.read_text()))
+    with pytest.raises(EnergyError, match="unparsed measurement line: q_y_heavy_7"):
         analyse(tmp_path)
 
 
@@ -375,7 +681,7 @@ def test_measure_window_must_be_the_cycle(tmp_path):
     write_run(tmp_path)
     log = tmp_path / "run.log"
     log.write_text(log.read_text().replace("from= 8.000000e-09", "from= 9.000000e-09"))
-    with pytest.raises(EnergyError, match="q_2 spans"):
+    with pytest.raises(EnergyError, match="q_equal_2 spans"):
         analyse(tmp_path)
 
 
@@ -404,8 +710,28 @@ def test_missing_waveforms(tmp_path):
 def test_waveform_columns_checked(tmp_path):
     write_run(tmp_path)
     data = tmp_path / energy.DATA_NAME
-    data.write_text(data.read_text().replace("v(y_n)", "v(y_x)", 1))
-    with pytest.raises(EnergyError, match="columns"):
+    data.write_text(data.read_text().replace("v(equal_y_n)", "v(equal_y_x)", 1))
+    with pytest.raises(EnergyError, match="lacks the columns v\\(equal_y_n\\)$"):
+        analyse(tmp_path)
+
+
+def test_waveforms_without_a_copy(tmp_path):
+    write_run(tmp_path)
+    data = tmp_path / energy.DATA_NAME
+    lines = data.read_text().splitlines()
+    keep = [index for index, name in enumerate(lines[0].split()) if "y_n_heavy" not in name]
+    assert len(keep) == len(lines[0].split()) - 3
+    data.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
+    with pytest.raises(EnergyError, match=r"lacks the columns i\(vy_n_heavy\) v\(y_n_heavy_y\) "
+                                          r"v\(y_n_heavy_y_n\)"):
+        analyse(tmp_path)
+
+
+def test_deck_without_a_copy(tmp_path):
+    write_run(tmp_path)
+    deck = tmp_path / "run.sp"
+    deck.write_text(re.sub(r"(?m)^Xy_n_heavy .*\n", "", deck.read_text()))
+    with pytest.raises(EnergyError, match="lacks the cell copies y_n_heavy"):
         analyse(tmp_path)
 
 
@@ -415,10 +741,10 @@ def test_cycle_count_must_match_sequence(tmp_path, change):
     deck = tmp_path / "run.sp"
     text = deck.read_text()
     if change == "drop":
-        text = re.sub(r"(?m)^\.measure tran q_16 .*\n", "", text)
+        text = re.sub(r"(?m)^\.measure tran q_equal_16 .*\n", "", text)
     else:
-        extra = ".measure tran q_17 integ i(vcell) from=6.8e-08 to=7.2e-08\n"
-        text = text.replace(".measure tran q_16", extra + ".measure tran q_16")
+        extra = ".measure tran q_equal_17 integ i(vequal) from=6.8e-08 to=7.2e-08\n"
+        text = text.replace(".measure tran q_equal_16", extra + ".measure tran q_equal_16")
     deck.write_text(text)
     with pytest.raises(EnergyError, match="measures 1[57] cycles, and the sequence has 16"):
         analyse(tmp_path)
@@ -456,8 +782,11 @@ def test_post_prints_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert energy.main(["post"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    unequal = [figure.format(name) for name in COPIES[1:] for figure in
+               ("spread_{}_pct", "e_mean_{}_fj", "e_min_{}_fj", "e_max_{}_fj", "delay_{}_ps")]
     assert list(printed) == ["e_mean_fj", "e_min_fj", "e_max_fj", "ned_pct", "nsd_pct",
-                             "route_mismatch_pct", "ned_route_diff_pts", "eval_errors", "delay_ps"]
+                             "route_mismatch_pct", "ned_route_diff_pts", "eval_errors", "delay_ps",
+                             "ned_unequal_pct", *unequal]
     assert float(printed["eval_errors"]) == 0
 
 
@@ -489,7 +818,8 @@ def test_capacitor_bench(tmp_path):
         figures = run.figures()
         assert figures["error_pct"] <= CAPACITOR_ERROR_MAX
         assert figures["route_mismatch_pct"] <= ROUTE_MISMATCH_MAX
-        assert len(run.energies) == 16
+        assert [copy.name for copy in run.copies] == [energy.CAPACITOR]
+        assert len(run.copies[0].energies) == 16
 
 
 def test_capacitor_post(tmp_path, monkeypatch, capsys):

@@ -1,4 +1,11 @@
-"""Energy per data cycle of TDPL cells, over a de Bruijn sequence of input values."""
+"""Energy per data cycle of TDPL cells, over a de Bruijn sequence of input values.
+
+A cell's bench holds three copies of the cell that see the same inputs and controls, each fed
+from a supply source of its own: one with equal loads on its two rails, and one with a heavy load
+on each rail in turn, as routed wiring may leave them. The post script takes each copy's charge
+per cycle from ngspice's .measure lines and again from the written supply currents, and prints
+the spread of the equal copy and the worst spread of the unequal ones.
+"""
 
 import argparse
 import math
@@ -7,8 +14,13 @@ import re
 import shlex
 import statistics
 import sys
+import textwrap
 from dataclasses import dataclass
 from pathlib import Path
+
+# One BLAS thread. The post script does no linear algebra, and OpenBLAS's idle threads
+# otherwise burn about 0.7 s of CPU in every run from the moment numpy is imported.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np
 
@@ -22,6 +34,10 @@ TMAX = 2e-12
 # one TDPL input pin and 5 um of wire
 LOAD_FF = 2.6
 
+# the same and 10 fF of routed wire
+HEAVY_FF = 12.6
+WIRE_FF_PER_UM = 0.173
+
 # capacitor bench
 KNOWN_FF = 10.0
 SWITCH_OHMS = 5e3
@@ -34,11 +50,20 @@ DATA_NAME = "energy.dat"
 DECK_NAME = "energy.sp"
 CAPACITOR = "capacitor"
 
-LOAD_NOTE = """\
-* Each output carries {load:g} fF, one TDPL input pin and a short wire. The heaviest input pin
-* of the extracted pvr_tdpl_and2_1 (B_N) draws 2.10 fC from its source as it rises in
-* evaluate at tt, which is 1.75 fF at 1.2 V. 5 um of signal wire at 0.173 fF/um, the
-* wire value of OpenROAD-flow-scripts' setRC.tcl for this kit, adds 0.87 fF."""
+# cell copies, the equal one first
+EQUAL = "equal"
+Y_HEAVY = "y_heavy"
+Y_N_HEAVY = "y_n_heavy"
+COPY_NAMES = (EQUAL, Y_HEAVY, Y_N_HEAVY)
+
+LOAD_NOTE = (
+    "Three copies of the cell see the same inputs and controls, and each has a supply source of its "
+    "own. A light output carries {light:g} fF, one TDPL input pin and a short wire. The heaviest input "
+    "pin of the extracted pvr_tdpl_and2_1 (B_N) draws 2.10 fC from its source as it rises in "
+    "evaluate at tt, which is 1.75 fF at 1.2 V. 5 um of signal wire at {wire:g} fF/um, the wire value "
+    "of OpenROAD-flow-scripts' setRC.tcl for this kit, adds 0.87 fF. A heavy output carries "
+    "{heavy:g} fF, as if its route were {extra:.0f} um longer. Copy {equal} has light loads on both "
+    "rails, copy {y_heavy} a heavy Y and copy {y_n_heavy} a heavy Y_N.")
 
 CAPACITOR_NOTE = """\
 * A {known:g} fF capacitor is charged from the supply in evaluate and emptied in release, so
@@ -93,6 +118,28 @@ def cycle_count(inputs):
 
 # deck writer
 
+@dataclass(frozen=True)
+class Copy:
+    """One instance of the cell, with its own supply and the loads on Y and Y_N."""
+    name: str
+    loads: tuple
+
+    @property
+    def source(self):
+        return f"V{self.name}"
+
+    @property
+    def supply(self):
+        return f"{self.name}_vdd"
+
+    @property
+    def current(self):
+        return f"i(v{self.name})"
+
+    def output(self, pin):
+        return f"{self.name}_{pin.lower()}"
+
+
 @dataclass
 class Bench:
     subckt: str
@@ -102,7 +149,9 @@ class Bench:
     edge: float = EDGE
     tmax: float = TMAX
     load_ff: float = LOAD_FF
+    heavy_ff: float = HEAVY_FF
     known_ff: float = 0.0
+    ports: tuple = ()
 
     @property
     def cycles(self):
@@ -129,11 +178,20 @@ class Bench:
         return (OUTPUT, OUTPUT + "_N")
 
     @property
+    def copies(self):
+        if not self.subckt:
+            return ()
+        light, heavy = self.load_ff, self.heavy_ff
+        loads = {EQUAL: (light, light), Y_HEAVY: (heavy, light), Y_N_HEAVY: (light, heavy)}
+        return tuple(Copy(name, loads[name]) for name in COPY_NAMES)
+
+    @property
     def columns(self):
         if not self.subckt:
             return [f"i({SUPPLY})", "v(charge)", "v(known)"]
         rails = [f"v({name.lower()}{suffix})" for name in self.inputs for suffix in ("", "_n")]
-        return [f"i({SUPPLY})", "v(eval)", *rails, *(f"v({name.lower()})" for name in self.outputs)]
+        outputs = [f"v({copy.output(pin)})" for copy in self.copies for pin in self.outputs]
+        return [*(copy.current for copy in self.copies), "v(eval)", *rails, *outputs]
 
 
 def cell_bench(subckt, ports, **options):
@@ -144,7 +202,7 @@ def cell_bench(subckt, ports, **options):
     known = {*inputs, *(name + "_N" for name in inputs), *outputs, "EVAL", "DISCHARGE", "VDD", "VSS"}
     if not inputs or sorted(known) != sorted(upper):
         raise EnergyError(f"{subckt} ports {ports} are not those of a dual-rail gate")
-    return Bench(subckt, inputs, input_values(inputs), **options)
+    return Bench(subckt, inputs, input_values(inputs), ports=tuple(upper), **options)
 
 
 def capacitor_bench(**options):
@@ -168,57 +226,80 @@ def source_lines(name, node, points):
     return lines
 
 
+def instance_nodes(bench, copy):
+    """Nodes of a copy's instance, in the order of the cell's ports."""
+    nodes = {"VDD": copy.supply, "VSS": "0", **{pin: copy.output(pin) for pin in bench.outputs}}
+    return [nodes.get(port, port.lower()) for port in bench.ports]
+
+
+def cell_lines(bench):
+    cycles = len(bench.values)
+    lines = [f"{copy.source} {copy.supply} 0 {{vdd}}" for copy in bench.copies]
+
+    rails = {}
+    for name in bench.inputs:
+        rails[name], rails[name + "_N"] = protocol.rail_steps(bench.values, name)
+    rails["EVAL"] = list(protocol.EVAL_STEPS) * cycles
+    rails["DISCHARGE"] = list(protocol.DISCHARGE_STEPS) * cycles
+
+    lines += ["", "* controls and inputs, shared by the copies"]
+    for name, levels in rails.items():
+        points = follow_supply(protocol.pwl(levels, bench.step, bench.edge, 1.0))
+        lines += source_lines(name.lower(), name.lower(), points)
+
+    lines += ["", "* output loads"]
+    for copy in bench.copies:
+        for pin, load in zip(bench.outputs, copy.loads):
+            node = copy.output(pin)
+            lines.append(f"C{node} {node} 0 {load:g}f")
+
+    lines += ["", "* copies"]
+    lines += [f"X{copy.name} {' '.join(instance_nodes(bench, copy))} {bench.subckt}" for copy in bench.copies]
+    return lines
+
+
+def capacitor_lines(bench):
+    cycles = len(bench.values)
+    lines = [f"Vcell {SUPPLY} 0 {{vdd}}", "", "* switch controls, 0 to 1 V"]
+    for name, steps in (("charge", CHARGE_STEPS), ("dump", DUMP_STEPS)):
+        lines += source_lines(name, name, protocol.pwl(list(steps) * cycles, bench.step, bench.edge, 1.0))
+    return lines + [
+        "",
+        f"Bcharge {SUPPLY} known I=v(charge)*v({SUPPLY},known)/{SWITCH_OHMS:g}",
+        f"Bdump known 0 I=v(dump)*v(known)/{SWITCH_OHMS:g}",
+        f"Cknown known 0 {bench.known_ff:g}f",
+        "",
+        "* no DC path holds known while both switches are off",
+        ".ic v(known)=0",
+    ]
+
+
 def body_lines(bench):
     """Everything of a deck below its title, models and cell netlist."""
-    cycles = len(bench.values)
-    lines = [f"Vcell {SUPPLY} 0 {{vdd}}", ""]
+    lines = cell_lines(bench) if bench.subckt else capacitor_lines(bench)
+    lines += ["", f".tran {bench.tmax:.6g} {bench.tstop:.9g} 0 {bench.tmax:.6g}"]
 
     if bench.subckt:
-        rails = {}
-        for name in bench.inputs:
-            rails[name], rails[name + "_N"] = protocol.rail_steps(bench.values, name)
-        rails["EVAL"] = list(protocol.EVAL_STEPS) * cycles
-        rails["DISCHARGE"] = list(protocol.DISCHARGE_STEPS) * cycles
+        lines += ["", "* charge per measured cycle of each copy, over its four steps"]
+        for copy in bench.copies:
+            for cycle in range(1, bench.cycles + 1):
+                start, end = bench.window(cycle)
+                lines.append(f".measure tran q_{copy.name}_{cycle} integ {copy.current} "
+                             f"from={start:.9g} to={end:.9g}")
 
-        lines.append("* controls and inputs")
-        for name, levels in rails.items():
-            points = follow_supply(protocol.pwl(levels, bench.step, bench.edge, 1.0))
-            lines += source_lines(name.lower(), name.lower(), points)
-
-        lines += ["", "* output loads"]
-        for name in bench.outputs:
-            lines.append(f"C{name.lower()} {name.lower()} 0 {bench.load_ff:g}f")
-
-        nodes = [rail.lower() for name in bench.inputs for rail in (name, name + "_N")]
-        nodes += ["eval", "discharge", *(name.lower() for name in bench.outputs), SUPPLY, "0"]
-        lines += ["", f"Xdut {' '.join(nodes)} {bench.subckt}"]
-    else:
-        lines.append("* switch controls, 0 to 1 V")
-        for name, steps in (("charge", CHARGE_STEPS), ("dump", DUMP_STEPS)):
-            lines += source_lines(name, name, protocol.pwl(list(steps) * cycles, bench.step, bench.edge, 1.0))
-        lines += [
-            "",
-            f"Bcharge {SUPPLY} known I=v(charge)*v({SUPPLY},known)/{SWITCH_OHMS:g}",
-            f"Bdump known 0 I=v(dump)*v(known)/{SWITCH_OHMS:g}",
-            f"Cknown known 0 {bench.known_ff:g}f",
-            "",
-            "* no DC path holds known while both switches are off",
-            ".ic v(known)=0",
-        ]
-
-    lines += ["", f".tran {bench.tmax:.6g} {bench.tstop:.9g} 0 {bench.tmax:.6g}", "",
-              "* charge per measured cycle, over its four steps"]
-    for cycle in range(1, bench.cycles + 1):
-        start, end = bench.window(cycle)
-        lines.append(f".measure tran q_{cycle} integ i({SUPPLY}) from={start:.9g} to={end:.9g}")
-
-    if bench.subckt:
         lines += ["", "* output levels at the end of evaluate, and their peaks over evaluate"]
+        for copy in bench.copies:
+            for cycle in range(1, bench.cycles + 1):
+                start, end = bench.evaluate(cycle)
+                for node in (copy.output(pin) for pin in bench.outputs):
+                    lines.append(f".measure tran lvl_{node}_{cycle} find v({node}) at={end:.9g}")
+                    lines.append(f".measure tran peak_{node}_{cycle} max v({node}) "
+                                 f"from={start:.9g} to={end:.9g}")
+    else:
+        lines += ["", "* charge per measured cycle, over its four steps"]
         for cycle in range(1, bench.cycles + 1):
-            start, end = bench.evaluate(cycle)
-            for name in (name.lower() for name in bench.outputs):
-                lines.append(f".measure tran lvl_{name}_{cycle} find v({name}) at={end:.9g}")
-                lines.append(f".measure tran peak_{name}_{cycle} max v({name}) from={start:.9g} to={end:.9g}")
+            start, end = bench.window(cycle)
+            lines.append(f".measure tran q_{cycle} integ i({SUPPLY}) from={start:.9g} to={end:.9g}")
 
     # stop on a timepoint count, so a run that creeps along cannot hang the flow
     lines += [
@@ -243,12 +324,16 @@ def signoff_deck(bench, command):
     """Deck for the sign-off tool, which adds models, temperature, vdd and the cells."""
     if bench.subckt:
         title = f"* {bench.subckt} energy per data cycle, de Bruijn sequence of {''.join(bench.inputs)}"
-        note = LOAD_NOTE.format(load=bench.load_ff)
+        note = LOAD_NOTE.format(light=bench.load_ff, heavy=bench.heavy_ff, wire=WIRE_FF_PER_UM,
+                                extra=(bench.heavy_ff - bench.load_ff) / WIRE_FF_PER_UM,
+                                equal=EQUAL, y_heavy=Y_HEAVY, y_n_heavy=Y_N_HEAVY)
+        note = "\n".join(f"* {line}" for line in textwrap.wrap(note, 92))
+        supply = "* one supply per copy, the only sources whose energy is counted"
     else:
         title = "* known capacitor, charged from the supply in every cycle"
         note = CAPACITOR_NOTE.format(known=bench.known_ff, ohms=SWITCH_OHMS)
-    lines = [title, f"* Generated by `{command}`, do not edit by hand.", "", note, "",
-             "* cell supply, the only source whose energy is counted" if bench.subckt else "* supply",
+        supply = "* supply"
+    lines = [title, f"* Generated by `{command}`, do not edit by hand.", "", note, "", supply,
              *body_lines(bench), ".end", ""]
     return "\n".join(lines)
 
@@ -264,46 +349,79 @@ def own_deck(bench, run_dir, netlist, corner):
     return "\n".join(lines)
 
 
-def read_deck_bench(text):
-    """The bench that a deck describes, from its cell instance and its .tran line."""
-    bench = None
+def read_copies(text):
+    """Cell name, ports and loads of each copy that a deck instantiates."""
+    names = "|".join(COPY_NAMES)
+    found = {}
     for line in text.splitlines():
         words = line.split()
-        if words and words[0].lower() == "xdut":
-            ports = [word.upper() for word in words[1:-1]]
-            ports = ["VDD" if word == SUPPLY.upper() else "VSS" if word == "0" else word for word in ports]
-            bench = cell_bench(words[-1], ports)
-    if bench is None:
+        match = re.fullmatch(rf"x({names})", words[0], re.I) if words else None
+        if not match:
+            continue
+        name = match.group(1).lower()
+        if name in found:
+            raise EnergyError(f"the deck instantiates copy {name} twice")
+        nodes = {f"{name}_vdd": "VDD", "0": "VSS", f"{name}_y": "Y", f"{name}_y_n": "Y_N"}
+        ports = [nodes.get(word.lower(), word.upper()) for word in words[1:-1]]
+        loads = []
+        for node in (f"{name}_y", f"{name}_y_n"):
+            load = re.search(rf"(?im)^c{node}\s+{node}\s+0\s+({NUMBER})f\s*$", text)
+            if not load:
+                raise EnergyError(f"the deck has no load capacitor on {node} of copy {name}")
+            loads.append(float(load.group(1)))
+        found[name] = (words[-1], ports, tuple(loads))
+    return found
+
+
+def read_deck_bench(text):
+    """The bench that a deck describes, from its cell copies and its .tran line."""
+    copies = read_copies(text)
+    if copies:
+        missing = [name for name in COPY_NAMES if name not in copies]
+        if missing:
+            raise EnergyError(f"the deck lacks the cell copies {', '.join(missing)} "
+                              f"(it has {', '.join(copies)})")
+        cells = {cell for cell, *_ in copies.values()}
+        if len(cells) != 1:
+            raise EnergyError(f"the copies instantiate different cells: {', '.join(sorted(cells))}")
+        subckt, ports, (light, _) = copies[EQUAL]
+        bench = cell_bench(subckt, ports, load_ff=light, heavy_ff=copies[Y_HEAVY][2][0])
+        for copy in bench.copies:
+            if copies[copy.name][1] != ports or copies[copy.name][2] != copy.loads:
+                raise EnergyError(f"copy {copy.name} has loads {copies[copy.name][2]} fF or ports "
+                                  f"that do not match a bench of {bench.load_ff:g} and "
+                                  f"{bench.heavy_ff:g} fF")
+        measured = len(re.findall(rf"(?im)^\.measure\s+tran\s+q_{EQUAL}_\d+\s", text))
+    else:
         match = re.search(rf"(?im)^cknown\s+\S+\s+\S+\s+({NUMBER})f\s*$", text)
         if not match:
-            raise EnergyError("the deck has neither a cell instance Xdut nor a known capacitor Cknown")
+            raise EnergyError("the deck has neither cell copies nor a known capacitor Cknown")
         bench = capacitor_bench()
         bench.known_ff = float(match.group(1))
-
-    measured = len(re.findall(r"(?im)^\.measure\s+tran\s+q_\d+\s", text))
+        measured = len(re.findall(r"(?im)^\.measure\s+tran\s+q_\d+\s", text))
     if measured != bench.cycles:
         raise EnergyError(f"the deck measures {measured} cycles, and the sequence has {bench.cycles}")
 
+    # the step follows from the stop time, and every window is checked against it later
     match = re.search(rf"(?im)^\.tran\s+{NUMBER}\s+({NUMBER})\s+0\s+({NUMBER})\s*$", text)
     if not match:
         raise EnergyError("the deck has no .tran line with a stop time and a maximum step")
     bench.tmax = float(match.group(2))
-    if not math.isclose(float(match.group(1)), bench.tstop, rel_tol=1e-9):
-        raise EnergyError(f"the deck stops at {match.group(1)} s, and {bench.cycles} cycles "
-                          f"need {bench.tstop:.9g} s")
+    bench.step = float(match.group(1)) / (4 * len(bench.values))
     return bench
 
 
 # reading a run
 
-def parse_charges(text, bench):
-    """The integrated supply current of each measured cycle, checked against its window."""
-    names = {f"q_{cycle}": cycle for cycle in range(1, bench.cycles + 1)}
+def parse_charges(text, bench, copy=None):
+    """The integrated supply current of each measured cycle of a copy, checked against its window."""
+    prefix = f"q_{copy.name}_" if copy else "q_"
+    names = {f"{prefix}{cycle}": cycle for cycle in range(1, bench.cycles + 1)}
     found = {}
     for line in text.splitlines():
         words = line.split("=", 1)
         name = words[0].strip().lower()
-        if re.fullmatch(r"q_\d+", name) and name not in names:
+        if re.fullmatch(rf"{prefix}\d+", name) and name not in names:
             raise EnergyError(f"measurement {name} is outside the {bench.cycles} cycles of the sequence")
         if len(words) != 2 or name not in names:
             continue
@@ -319,10 +437,12 @@ def parse_charges(text, bench):
                               f"not its cycle {window[0]:.9g} to {window[1]:.9g} s")
         found[name] = float(match.group(1))
 
+    if copy and not found:
+        raise EnergyError(f"the log has no charge measurements of copy {copy.name}")
     missing = [name for name in names if name not in found]
     if missing:
         raise EnergyError(f"missing measurements: {', '.join(missing)}")
-    return [found[f"q_{cycle}"] for cycle in range(1, bench.cycles + 1)]
+    return [found[f"{prefix}{cycle}"] for cycle in range(1, bench.cycles + 1)]
 
 
 def read_data(path, bench):
@@ -331,7 +451,11 @@ def read_data(path, bench):
     if not path.is_file():
         raise EnergyError(f"no waveform file {path}")
     lines = path.read_text(errors="replace").splitlines()
-    if not lines or lines[0].split() != ["time", *bench.columns]:
+    header = lines[0].split() if lines else []
+    missing = [name for name in bench.columns if name not in header]
+    if missing:
+        raise EnergyError(f"{path} lacks the columns {' '.join(missing)}")
+    if header != ["time", *bench.columns]:
         raise EnergyError(f"{path} does not start with the columns time {' '.join(bench.columns)}")
     try:
         data = np.loadtxt(lines[1:], ndmin=2)
@@ -409,44 +533,91 @@ def route_mismatch(measured, integrated):
     return max(100 * abs(one - other) / one for one, other in zip(measured, integrated))
 
 
+def spread(energies, reference):
+    """Highest less lowest energy, in per cent of the mean of the reference energies."""
+    values = checked(energies)
+    return 100 * (max(values) - min(values)) / statistics.fmean(checked(reference))
+
+
+def ned_unequal(equal, unequal):
+    """Worst spread of the unequal copies, in per cent of the equal copy's mean energy."""
+    if not unequal:
+        raise EnergyError("no unequal copies to judge")
+    return max(spread(energies, equal) for energies in unequal)
+
+
+def worst_delay(delays):
+    found = [delay for delay in delays if delay is not None]
+    return max(found) if found else None
+
+
 @dataclass
-class Result:
-    bench: Bench
-    vdd: float
+class CopyResult:
+    name: str
     energies: list
     integrated: list
     flags: list
     delays: list
 
+
+@dataclass
+class Result:
+    bench: Bench
+    vdd: float
+    copies: list
+
     def figures(self):
         """Name and value of every printed figure."""
-        energies = self.energies
+        equal, *unequal = self.copies
+        energies = equal.energies
         figures = {
             "e_mean_fj": statistics.fmean(checked(energies)) * 1e15,
             "e_min_fj": min(energies) * 1e15,
             "e_max_fj": max(energies) * 1e15,
         }
+
+        # the capacitor bench has a single copy
         if not self.bench.subckt:
             known = self.bench.known_ff * 1e-15 * self.vdd ** 2
             figures["error_pct"] = 100 * abs(statistics.fmean(energies) - known) / known
-            figures["route_mismatch_pct"] = route_mismatch(energies, self.integrated)
+            figures["route_mismatch_pct"] = route_mismatch(energies, equal.integrated)
             return figures
 
+        names = [copy.name for copy in self.copies]
+        if names != list(COPY_NAMES):
+            raise EnergyError(f"the run has the copies {', '.join(names)}, not {', '.join(COPY_NAMES)}")
+
+        # each copy's spread figure by both routes, NED for the equal copy
+        route_differences = [abs(ned(energies) - ned(equal.integrated))]
+        route_differences += [abs(spread(copy.energies, energies) - spread(copy.integrated, equal.integrated))
+                              for copy in unequal]
+
+        # the route and evaluation checks take the worst copy
         figures |= {
             "ned_pct": ned(energies),
             "nsd_pct": nsd(energies),
-            "route_mismatch_pct": route_mismatch(energies, self.integrated),
-            "ned_route_diff_pts": abs(ned(energies) - ned(self.integrated)),
-            "eval_errors": sum(self.flags),
+            "route_mismatch_pct": max(route_mismatch(copy.energies, copy.integrated) for copy in self.copies),
+            "ned_route_diff_pts": max(route_differences),
+            "eval_errors": max(sum(copy.flags) for copy in self.copies),
         }
-        delays = [delay for delay in self.delays if delay is not None]
-        if delays:
-            figures["delay_ps"] = max(delays) * 1e12
+        if worst_delay(equal.delays) is not None:
+            figures["delay_ps"] = worst_delay(equal.delays) * 1e12
+
+        figures["ned_unequal_pct"] = ned_unequal(energies, [copy.energies for copy in unequal])
+        for copy in unequal:
+            figures |= {
+                f"spread_{copy.name}_pct": spread(copy.energies, energies),
+                f"e_mean_{copy.name}_fj": statistics.fmean(checked(copy.energies)) * 1e15,
+                f"e_min_{copy.name}_fj": min(copy.energies) * 1e15,
+                f"e_max_{copy.name}_fj": max(copy.energies) * 1e15,
+            }
+            if worst_delay(copy.delays) is not None:
+                figures[f"delay_{copy.name}_ps"] = worst_delay(copy.delays) * 1e12
         return figures
 
 
-def cycle_delays(data, bench, expected, vdd):
-    """Per cycle, the 50 % delay of the correct output inside evaluate, or None."""
+def cycle_delays(data, bench, expected, vdd, copy):
+    """Per cycle, the 50 % delay of the copy's correct output inside evaluate, or None."""
     time = data["time"]
     delays = []
     for cycle, (value, bit) in enumerate(zip(bench.values[1:], expected), start=1):
@@ -467,14 +638,24 @@ def cycle_delays(data, bench, expected, vdd):
                 raise EnergyError(f"the valid rail of {name} does not rise in evaluate of cycle {cycle}")
 
         # an output that rises before its last input did not evaluate them
-        output = data[f"v({(OUTPUT if bit else OUTPUT + '_N').lower()})"]
+        output = data[f"v({copy.output(OUTPUT if bit else OUTPUT + '_N')})"]
         arrival = rising_edge(time, output, vdd / 2, start, end)
         delays.append(arrival - max(edges) if arrival is not None and arrival > max(edges) else None)
     return delays
 
 
+def cycle_energies(charges, data, bench, vdd, current):
+    """Cycle energies by .measure and by numpy integration of the current column."""
+
+    # the supply source delivers a negative current
+    energies = [-vdd * charge for charge in charges]
+    integrated = [-vdd * integral(data["time"], data[current], *bench.window(cycle))
+                  for cycle in range(1, bench.cycles + 1)]
+    return checked(energies), checked(integrated)
+
+
 def analyse(run_dir, vdd, deck_name, log_name):
-    """Energies, evaluation errors and delays of one finished run."""
+    """Energies, evaluation errors and delays of every copy in one finished run."""
     run_dir = Path(run_dir)
     if not isinstance(vdd, (int, float)) or not vdd > 0:
         raise EnergyError(f"supply {vdd!r} is not a positive number")
@@ -485,39 +666,40 @@ def analyse(run_dir, vdd, deck_name, log_name):
     text = paths[log_name].read_text(errors="replace")
     bench = read_deck_bench(paths[deck_name].read_text(errors="replace"))
 
-    deck = protocol_deck(bench, paths[deck_name], vdd)
-    levels = protocol.parse_log(text, deck)
-    charges = parse_charges(text, bench)
+    copies = bench.copies or (None,)
+    decks = [protocol_deck(bench, paths[deck_name], vdd, copy) for copy in copies]
+    levels = [protocol.parse_log(text, deck) for deck in decks]
+    charges = [parse_charges(text, bench, copy) for copy in copies]
     data = read_data(run_dir / DATA_NAME, bench)
 
-    # the supply source delivers a negative current
-    energies = [-vdd * charge for charge in charges]
-    integrated = [-vdd * integral(data["time"], data[f"i({SUPPLY})"], *bench.window(cycle))
-                  for cycle in range(1, bench.cycles + 1)]
-    checked(energies)
-    checked(integrated)
-
     if not bench.subckt:
-        return Result(bench, vdd, energies, integrated, [], [])
+        energies, integrated = cycle_energies(charges[0], data, bench, vdd, f"i({SUPPLY})")
+        return Result(bench, vdd, [CopyResult(CAPACITOR, energies, integrated, [], [])])
+
     expected = protocol.expected_values(bench.subckt, bench.values[1:])
-    flags = protocol.eval_flags(levels, expected, vdd, protocol.parse_peaks(text, deck))
-    delays = cycle_delays(data, bench, expected, vdd)
-    flags = [flag or delay is None for flag, delay in zip(flags, delays)]
-    return Result(bench, vdd, energies, integrated, flags, delays)
+    results = []
+    for copy, deck, found, charge in zip(copies, decks, levels, charges):
+        energies, integrated = cycle_energies(charge, data, bench, vdd, copy.current)
+        flags = protocol.eval_flags(found, expected, vdd, protocol.parse_peaks(text, deck))
+        delays = cycle_delays(data, bench, expected, vdd, copy)
+        flags = [flag or delay is None for flag, delay in zip(flags, delays)]
+        results.append(CopyResult(copy.name, energies, integrated, flags, delays))
+    return Result(bench, vdd, results)
 
 
-def protocol_deck(bench, path, vdd):
-    """The protocol module's description of this deck, for its log checks."""
-    cycles = range(1, bench.cycles + 1) if bench.subckt else []
+def protocol_deck(bench, path, vdd, copy=None):
+    """The protocol module's description of one copy of this deck, for its log checks."""
+    cycles = range(1, bench.cycles + 1) if copy else []
+    outputs = tuple(copy.output(pin) for pin in bench.outputs) if copy else bench.outputs
 
     def names(kind):
-        return [tuple(f"{kind}_{name.lower()}_{cycle}" for name in bench.outputs) for cycle in cycles]
+        return [tuple(f"{kind}_{output}_{cycle}" for output in outputs) for cycle in cycles]
 
     return protocol.Deck(
         path=Path(path), subckt=bench.subckt, corner="", vdd=vdd, temp=0.0, step=bench.step,
-        edge=bench.edge, load_ff=bench.load_ff, tmax=bench.tmax, tstop=bench.tstop,
-        max_points=bench.max_points, warmup=bench.values[0], values=bench.values[1:],
-        outputs=bench.outputs, measure_times=[bench.evaluate(cycle)[1] for cycle in cycles],
+        edge=bench.edge, load_ff=max(copy.loads) if copy else bench.load_ff, tmax=bench.tmax,
+        tstop=bench.tstop, max_points=bench.max_points, warmup=bench.values[0], values=bench.values[1:],
+        outputs=outputs, measure_times=[bench.evaluate(cycle)[1] for cycle in cycles],
         measure_names=names("lvl"), peak_names=names("peak"))
 
 
@@ -534,7 +716,7 @@ def simulate(run_dir, netlist, subckt, corner="mos_tt", **options):
     path = run_dir / DECK_NAME
     path.write_text(own_deck(bench, run_dir, netlist if subckt else None, corner))
     vdd = protocol.CORNERS[corner][0]
-    protocol.run_deck(protocol_deck(bench, path, vdd))
+    protocol.run_deck(protocol_deck(bench, path, vdd, (bench.copies or (None,))[0]))
     return analyse(run_dir, vdd, DECK_NAME, protocol.LOG_NAME)
 
 
@@ -547,15 +729,18 @@ def deck_main(argv=None, prog="pivotrail energy-deck"):
                         f"or {CAPACITOR} for the capacitor bench")
     parser.add_argument("--out", required=True)
     parser.add_argument("--tmax", type=float, default=TMAX * 1e12, help="maximum time step (ps)")
-    parser.add_argument("--load", type=float, default=LOAD_FF, help="load per output (fF)")
+    parser.add_argument("--step", type=float, default=STEP * 1e9, help="length of each protocol step (ns)")
+    parser.add_argument("--load", type=float, default=LOAD_FF, help="light load of an output (fF)")
+    parser.add_argument("--heavy", type=float, default=HEAVY_FF, help="heavy load of an output (fF)")
     args = parser.parse_args(argv)
 
-    options = {"tmax": args.tmax * 1e-12}
+    options = {"tmax": args.tmax * 1e-12, "step": args.step * 1e-9}
     if args.cell == CAPACITOR:
         bench = capacitor_bench(**options)
     else:
         netlist = Path("cells") / args.cell / f"{args.cell}.spice"
-        bench = cell_bench(args.cell, protocol.read_ports(netlist, args.cell), load_ff=args.load, **options)
+        bench = cell_bench(args.cell, protocol.read_ports(netlist, args.cell), load_ff=args.load,
+                           heavy_ff=args.heavy, **options)
     command = " ".join([prog, shlex.join(sys.argv[1:] if argv is None else argv)])
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
