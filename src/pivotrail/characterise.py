@@ -351,12 +351,12 @@ def literal(pin, level):
     return pin if level else "!" + pin
 
 
-def when_of(states, related):
+def when_of(states, related, pins=PINS):
     """The side states as a sum of products over every pin but the related one, with the literals
     that all products share written once in front."""
     terms = []
     for state in states:
-        term = tuple(literal(pin, state[pin]) for pin in PINS if pin != related)
+        term = tuple(literal(pin, state[pin]) for pin in pins if pin != related)
         if term not in terms:
             terms.append(term)
     common = [word for word in terms[0] if all(word in term for term in terms)]
@@ -1033,7 +1033,8 @@ def main(argv=None, prog="python -m pivotrail.characterise"):
     parser.add_argument("cells", nargs="*", help=f"default: {' '.join(known_cells())}")
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS),
                         help="repeat for several; default: every corner")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    # the cores this process may run on, which taskset or a container may hold below os.cpu_count()
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--out", default=str(BUILD / "lib"))
     args = parser.parse_args(argv)
     if args.workers < 1:

@@ -4,8 +4,6 @@ import argparse
 import math
 import os
 import shlex
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import protocol
-from .protocol import PDK, ProtocolError
+from .protocol import ProtocolError
 
 CONTROLLER = "pvr_phase3_1"
 GATE = "pvr_tdpl_and2_1"
@@ -306,25 +304,10 @@ def run(run_dir, netlists, corner="mos_tt", bench=None):
     run_dir.mkdir(parents=True, exist_ok=True)
     if corner not in protocol.CORNERS:
         raise PhaseError(f"unknown corner {corner}, expected one of {', '.join(protocol.CORNERS)}")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise PhaseError("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / PDK / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise PhaseError(f"no .spiceinit in the kit at {spiceinit.parent}")
-    shutil.copyfile(spiceinit, run_dir / ".spiceinit")
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise PhaseError("ngspice is not on PATH")
 
     (run_dir / DATA_NAME).unlink(missing_ok=True)
     (run_dir / DECK_NAME).write_text(own_deck(bench, run_dir, netlists, corner))
-    result = subprocess.run([ngspice, "-b", DECK_NAME], cwd=run_dir, env=dict(os.environ, PDK=PDK),
-                            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                            text=True, errors="replace")
-    (run_dir / LOG_NAME).write_text(result.stdout)
-    if result.returncode != 0:
-        raise PhaseError(f"ngspice exited with {result.returncode}, see {run_dir / LOG_NAME}")
+    protocol.run_batch(run_dir, DECK_NAME, LOG_NAME)
     return analyse(read_data(run_dir / DATA_NAME), protocol.CORNERS[corner][0], bench.edges)
 
 

@@ -276,9 +276,10 @@ def read_peaks(deck):
     return parse_peaks(log.read_text(), deck)
 
 
-def run_deck(deck):
-    """Run the deck with ngspice in its own folder and return the levels per cycle."""
-    run_dir = deck.path.parent
+def run_batch(run_dir, deck_name, log_name=LOG_NAME):
+    """Run one deck with ngspice in batch in its own folder, beside the kit's .spiceinit, and
+    return the log text. A missing tool or kit file, or a failed run, raises."""
+    run_dir = Path(run_dir)
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise ProtocolError("PDK_ROOT is not set")
@@ -290,19 +291,23 @@ def run_deck(deck):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise ProtocolError("ngspice is not on PATH")
-    env = dict(os.environ, PDK=PDK)
-    result = subprocess.run([ngspice, "-b", deck.path.name], cwd=run_dir, env=env,
+    result = subprocess.run([ngspice, "-b", deck_name], cwd=run_dir, env=dict(os.environ, PDK=PDK),
                             stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True, errors="replace")
-    log = run_dir / LOG_NAME
+    log = run_dir / log_name
     log.write_text(result.stdout)
-
     if result.returncode != 0:
         raise ProtocolError(f"ngspice exited with {result.returncode}, see {log}")
+    return result.stdout
+
+
+def run_deck(deck):
+    """Run the deck with ngspice in its own folder and return the levels per cycle."""
+    text = run_batch(deck.path.parent, deck.path.name)
     try:
-        return parse_log(result.stdout, deck)
+        return parse_log(text, deck)
     except ProtocolError as error:
-        raise ProtocolError(f"{error} (see {log})") from None
+        raise ProtocolError(f"{error} (see {deck.path.parent / LOG_NAME})") from None
 
 
 def ngspice_version(run_dir):

@@ -31,6 +31,7 @@ from .characterise import (
     evaluate,
     event_energy,
     internal_energy,
+    literal,
     parse_expression,
     parse_ic,
     parse_values,
@@ -38,10 +39,11 @@ from .characterise import (
     ramp,
     run_ngspice,
     slowest_state,
+    when_of,
 )
 
-# reltol 1e-3, where the TDPL gates take 1e-4, moved no table entry of the controller by more than
-# 0.7 % (a slew by 1.2 ps) against 1e-4 with 2 ps steps
+# reltol 1e-3 moved no table entry of the controller by more than 0.7 % (a slew by 1.2 ps) against
+# 1e-4 with 2 ps steps
 OPTIONS = ".option method=gear reltol=1e-3"
 
 # Table runs end when the outputs have settled and the supply has given all but a trace of the
@@ -282,25 +284,10 @@ def arcs(cell):
     return sorted(found.values(), key=lambda arc: (cell.outputs.index(arc.pin), cell.inputs.index(arc.related), -arc.edge))
 
 
-def literal(pin, level):
-    return pin if level else "!" + pin
-
-
 def inputs_when(states, related):
     """The states as a sum of products over the other inputs, with the literals that all products
     share written once in front."""
-    cell = states[0].cell
-    terms = []
-    for change in states:
-        term = tuple(literal(pin, change.before[pin]) for pin in cell.inputs if pin != related)
-        if term not in terms:
-            terms.append(term)
-    common = [word for word in terms[0] if all(word in term for term in terms)]
-    rest = [[word for word in term if word not in common] for term in terms]
-    if len(terms) == 1:
-        return " & ".join(common) or "1"
-    either = " | ".join(f"({' & '.join(term)})" for term in rest)
-    return " & ".join(common + [f"({either})"]) if common else either
+    return when_of([change.before for change in states], related, states[0].cell.inputs) or "1"
 
 
 def separating(names, holds, fails):
