@@ -27,9 +27,10 @@ Findings of the design review
      - The budget is kept in core-minutes (100 at most); each cell is signed off by one
        configuration; energy benches run once inside ``signoff run``; the SABL adder study runs
        at tt only; faults point at their cheapest failing row.
-     - Wall and CPU time per stage in the CI log (``scripts/stage``); a recorded run under
-       ``taskset -c 0,1`` in ``runs/`` once the budget moves.
-     - covered for the stages built so far; the ``taskset`` record is to come with the benches
+     - Wall and CPU time per stage in the CI log (``scripts/stage``); the run under
+       ``taskset -c 0,1`` in ``runs/ci-cost.md`` (16 min 50 s and 28.8 core-minutes for the four
+       central cells and their block), renewed whenever the budget moves.
+     - covered for the central cells
    * - R2
      - An unfiltered mutex at its balance point holds both grants near 0.5 V together, so a
        "both above VDD/2" row passes the planted missing-filter fault.
@@ -265,7 +266,8 @@ Findings of the review of the second review's changes
      - A cap of 7 core-minutes per cell (14 for the full adder), the cost of the landed gates
        brought down first, and the CPU per stage reported by every issue that adds a cell.
      - The cost profile and the two-core CI record in ``runs/``.
-     - T1_STATUS
+     - covered for the central cells (``runs/ci-cost.md``); the phase controller and the faults
+       are over their lines and listed in ``signoff/pending``
    * - T2
      - NED over an unequal-load copy alone loosens as the extra load grows, since that load adds
        the same energy to every cycle and raises the mean.

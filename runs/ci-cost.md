@@ -1,0 +1,119 @@
+# CI cost of the central cells
+
+CI must end within 60 minutes on a 2-core machine, so we keep its cost in core-minutes: the CPU
+time of every stage, as `scripts/stage` prints it in the CI log. The plan allows 100
+core-minutes in all and at most 7 for each cell (its characterisation, its share of
+`signoff run` and its benches), 14 for the full adder. Faults have a budget line of their own
+(6 core-minutes for the whole library).
+
+## Two-core record
+
+We ran `taskset -c 0,1 bash .ci/run` with an empty HOME on a clean clone of commit 1a6efa7, on
+this 8-core machine held to two cores. Nothing else ran on those two cores.
+
+| stage | wall (s) | CPU (s) |
+|---|---:|---:|
+| venv | 17.9 | 21.2 |
+| build | 12.1 | 12.2 |
+| extract | 1.9 | 2.7 |
+| characterise | 299.2 | 572.8 |
+| specify | 5.6 | 5.6 |
+| block | 86.5 | 113.2 |
+| unit | 58.7 | 58.2 |
+| signoff | 525.7 | 939.8 |
+| whole run | 1009.7 | 1727.8 |
+
+The whole run took 16 min 50 s and 28.8 core-minutes, and its sign-off ended SIGNOFF OPEN with
+only the capacitor row open (a 'tool:' row of `signoff/pending`). The two cores were busy 86 % of
+the time. In this run the characteriser still started one worker for each of the machine's eight
+cores, since it read `os.cpu_count()`. It now takes the cores that the process may run on, so a
+2-core machine gets two workers.
+
+## Sign-off by check
+
+The sign-off report gives each check's wall time, with checks running side by side. For their
+CPU we ran `signoff run signoff/central.toml --only CHECK` one check at a time under
+`/usr/bin/time`, in the tree of the two-core run (spec, faults and arcs, on two cores) and, for
+the other checks, in a tree of commit 8a949ea on eight cores, whose drawn checks, logic and
+liberty are the same.
+
+| check | CPU (s) | share |
+|---|---:|---:|
+| faults | 517.5 | 41 % |
+| arcs | 388.1 | 31 % |
+| spec | 240.6 | 19 % |
+| logic | 35.0 | 3 % |
+| abutment | 32.0 | 3 % |
+| routed | 25.0 | 2 % |
+| drc | 17.5 | 1 % |
+| lvs, pex, lef, original, liberty, rebuilt | 11.0 | 1 % |
+
+The checks run one by one add up to 1267 s, more than the 940 s of the whole sign-off, since each
+separate run repeats the extraction and setup that the whole run shares.
+
+Faults cost the most. Run alone, one at a time, each fault also pays for the clean run of its
+row, so these figures overstate its share of the whole run (775 s alone against 518 s in the
+faults check):
+
+| fault | row it must fail | CPU alone (s) |
+|---|---|---:|
+| ned_min_max_swapped | spec:and2_spread | 272.7 |
+| ned_min_max_swapped_unit | its unit test | 9.7 |
+| no_discharge_y | logic:pvr_tdpl_and2_1/tt/verilog/Y | 113.6 |
+| pin_off_track | spec:access_min | 378.4 |
+
+The spread row re-simulates the three-copy AND bench at both corners. The access row is cheap in
+itself, but its clean run here re-ran the spec check's benches. The faults come to 8.6
+core-minutes in the two-core tree, over their line of 6, and `signoff/pending` lists that.
+
+## Cost of each cell
+
+Characterisation is the ngspice CPU of each cell in the two-core run. The sign-off checks of
+each cell were timed with a configuration that lists only that cell (commit 8a949ea, eight
+cores): logic and arcs for the TDPL gates, to which the drawn checks add about 10 s, and the
+drawn checks, logic and arcs for the sequential cells, which include the fixed start of the DRC
+and abutment runs (about 30 s). The benches are runs of the committed decks.
+
+| cell | characterisation (s) | sign-off checks (s) | benches (s) | total (core-min) |
+|---|---:|---:|---:|---:|
+| pvr_tdpl_and2_1 | 90.5 | 117.0 + 10 | 66 (energy_and2, tt and ss) | 4.7 |
+| pvr_tdpl_xor2_1 | 117.0 | 193.4 + 10 | 66 (energy_xor2, tt and ss) | 6.4 |
+| pvr_cel2_1 | 14.3 | 42.5 | none | 0.9 |
+| pvr_phase3_1 | 344.7 | 113.0 | 75 (phase3, tt and ss) | 8.9 |
+
+Both TDPL gates stay under 7 core-minutes. The phase controller does not, and `signoff/pending`
+lists it with this profile. Its characterisation is the bulk: two state bits give it ten states,
+five timing checks are bisected, and its output tables reach 80 fF, a row of gates. In the
+two-core run its characterisation took 345 s of CPU, against 264 s in a CI run on eight quiet
+cores (commit 8a949ea), as eight workers shared two cores, so it costs between 7.5 and 8.9.
+
+## What we changed, and what it saved
+
+| change | before | after | checked by |
+|---|---:|---:|---|
+| phase bench at a 2 ns step and a 20 ps time step (was 4 ns and 10 ps) | 279 s | 75 s | delay and slew within 0.7 ps, `runs/phase3-function.md` |
+| TDPL characterisation at reltol 1e-3 (was 1e-4) | 225 s | 198 s | every delay within 0.29 %, `runs/char-central.md` |
+| `no_discharge_y` fault on one logic item (was the AND spread row) | 187 s | 88 s | the fault is caught by that item |
+| energy benches with three copies of each gate | 10 to 13 s a run | about 30 s a run | the unequal-load rows need them, `runs/energy-central.md` |
+| numpy held to one BLAS thread in the energy post script | | 0.7 s less a run | the same figures |
+
+We left some costs as they were. The logic `vectors` of the TDPL gates cost 6 s (AND) and 8 s
+(XOR) of CPU, so shortening them would gain little. A shorter protocol step in the energy
+benches (0.9 ns) moved NED by 0.05 to 0.08 points, past the 0.02 tolerance of the convergence
+record, and 0.8 ns gave evaluation errors on the Y-heavy XOR copy at ss. The arcs check, the
+largest share of the gates' cost, re-simulates every `when` state of an arc. Fewer side states
+in the characterised sequence would cut it, and also what the Liberty vouches for, so we did not
+change the sequence.
+
+## Projection for twelve cells and two blocks
+
+The four central cells, their block, their faults and the fixed stages cost 28.8 core-minutes
+today. If each of the eight core cells cost its cap (7, and 14 for the full adder), they would
+add 63, and the slice block and the core configuration's fixed checks about 5, for 97
+core-minutes in all. At the 86 % use of two cores seen above, that is 56 minutes of wall time,
+inside 60 with little to spare. From today's figures, a TDPL inverter and each SABL gate should
+cost about what the AND gate does (4.7), the asymmetric C-element about what the C-element does
+(0.9), the handshake controller about 2, the mutex about 6 with its 30 mismatch samples, and the
+full adder its 14. That adds about 47, for 76 core-minutes and 44 minutes on two cores. The
+three faults still to come (asymmetric C-element, mutex filter and interlock) add to a faults
+line that is already over its 6 core-minutes, unless each points at a cheap row.
