@@ -94,6 +94,13 @@ Both corners start in the charge step after reset, and every one of the 64 edges
 one output to the next step. The wiring of the drawn cell adds 180 ps at tt and 320 ps at ss to
 the clock-to-output delay. Even so, an output has settled 1.2 ns after its CLK edge at ss.
 
+The bench's delay is a second simulation of the controller's characterised timing. Its CLK edges
+take 100 ps (60 ps from 20 to 80 %), and each output drives eight gate pins and the wire, which
+the committed Liberty puts at 30.1 fF on EVAL and 46.0 fF on DISCHARGE at tt (eight times the
+AND gate's pin capacitance plus 6.92 fF). At those loads the Liberty's slowest CLK-to-output
+delay is 504.3 ps at tt and 824.3 ps at ss (CLK to EVAL falling), against 494.4 ps and 809.2 ps
+in the bench, 2 % apart.
+
 The bench ran at 4 ns with a 10 ps step first, and took 148 s at tt and 131 s at ss of one core.
 At 2 ns it took 67 s and 70 s, and the extracted figures at ss moved by less than 0.2 ps. Halving
 the step to 5 ps at 2 ns and ss moved the delay and the slew by 0.1 ps. Doubling it to 20 ps, as
