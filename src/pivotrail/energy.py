@@ -25,7 +25,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import numpy as np
 
 from . import protocol
-from .protocol import NUMBER, ProtocolError
+from .protocol import NUMBER, WIRE_FF_PER_UM, ProtocolError
 
 STEP = 1e-9
 EDGE = 50e-12
@@ -36,7 +36,6 @@ LOAD_FF = 2.6
 
 # the same and 10 fF of routed wire
 HEAVY_FF = 12.6
-WIRE_FF_PER_UM = 0.173
 
 # capacitor bench
 KNOWN_FF = 10.0

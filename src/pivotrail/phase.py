@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import protocol
-from .protocol import ProtocolError
+from .protocol import WIRE_FF_PER_UM, ProtocolError
 
 CONTROLLER = "pvr_phase3_1"
 GATE = "pvr_tdpl_and2_1"
@@ -26,7 +26,6 @@ TMAX = 20e-12
 # load on each output: a row of GATES pvr_tdpl_and2_1 and its wire
 GATES = 8
 WIRE_UM = 40
-WIRE_FF_PER_UM = 0.173
 
 # (EVAL, DISCHARGE) of the charge, evaluate, discharge and release steps
 STEPS = ((0, 0), (1, 0), (1, 1), (0, 1))

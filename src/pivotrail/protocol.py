@@ -29,6 +29,9 @@ FUNCTIONS = {
     "xor2": lambda value: value["A"] ^ value["B"],
 }
 
+# signal wire per um, the value of OpenROAD-flow-scripts' setRC.tcl for this kit (fF)
+WIRE_FF_PER_UM = 0.173
+
 DECK_NAME = "protocol.cir"
 LOG_NAME = "protocol.log"
 

@@ -15,6 +15,7 @@ import threading
 from collections import deque
 from dataclasses import dataclass, field
 
+from .characterise import Arc as GateArc
 from .characterise import (
     EVENT_START,
     LOADS,
@@ -261,14 +262,8 @@ def resting(cell):
     return [Change(cell, state, None, path) for state, path in reach(cell).items()]
 
 
-@dataclass
-class Arc:
-    """Output pin, related pin, output edge, and the moves that make that edge."""
-
-    pin: str
-    related: str
-    edge: int
-    states: list = field(default_factory=list)
+class Arc(GateArc):
+    """An arc whose when is written over the cell's other inputs only."""
 
     @property
     def when(self):
