@@ -50,8 +50,10 @@ Findings of the design review
      - ``eval_errors`` in ``src/pivotrail/protocol.py`` and ``src/pivotrail/energy.py`` with
        their tests; the ``and2_eval_errors`` and ``xor2_eval_errors`` rows at tt and ss after
        extraction; ``tests/cases/energy-wrong-rail.spice``, on which the bench counts 16 errors
-       while its spread stays flat.
-     - covered for the central gates
+       while its spread stays flat. The same rows for the TDPL inverter and the SABL gates in
+       ``signoff/core.limits.toml``, where a SABL cycle is checked over its evaluate step (CLK
+       high), with unit cases just past 0.9 VDD and 0.1 VDD and a false-rail pulse.
+     - covered for the central gates, the TDPL inverter and the SABL gates
    * - R4
      - At a 20 ps step the .measure and numpy energies agree within 0.55 % while NED differs by
        a factor of 1.8, so a 1 % agreement row is too loose.
@@ -102,9 +104,10 @@ Findings of the design review
        pvr-to-kit junction would be laid.
      - medium
      - Both configurations name kit cells in ``library.abuts``.
-     - The abutment items of ``signoff run signoff/central.toml``: kit cells are stacked two
-       high in each 7.56 um row, upright and mirrored, beside our cells in both flips.
-     - covered for the central cells
+     - The abutment items of ``signoff run signoff/central.toml`` and ``signoff/core.toml``: kit
+       cells are stacked two high in each 7.56 um row, upright and mirrored, beside our cells in
+       both flips.
+     - covered for the central cells, the TDPL inverter and the SABL gates
    * - R10
      - A pin drawn on Metal2 counts no access point under a rule that looks only for Via1 inside
        the pin's Metal1.
@@ -199,6 +202,40 @@ Findings of later work
      - ``tests/test_wiring.py`` (the same two landings, joined at full width); the drc item of
        pvr_phase3_1.
      - fixed
+   * - R17
+     - The SABL AND gate's first model gave Y_N = CLK & (A_N | B_N), as the TDPL gate's does.
+       The sign-off logic check of the SABL gate, run with only ``precharge = "!CLK"`` and the
+       dual-rail ``legal``, raised A_N while B was still a spacer in evaluate and found Y_N low
+       where the model said high, at tt and ss.
+     - medium
+     - The SABL AND gate's model gives the network itself, Y_N = CLK & (B_N | (A_N & B)), which
+       equals A_N | B_N for valid inputs. Its logic check then needs no walk of its own. The
+       TDPL AND gate keeps its protocol walk (R14).
+     - The logic items of ``pvr_sabl_and2_1`` in ``signoff run signoff/core.toml``.
+     - fixed
+   * - R18
+     - The first layouts of the SABL AND and XOR gates at 10 sites routed, but internal Metal2
+       covered the landings of A (0 points), B_N and Y (1 each) of the AND gate and B (0 points)
+       of the XOR gate. The cell router only makes other nets pay for covering a landing, and a
+       crowded cell pays.
+     - medium
+     - The AND gate went to 11 sites and the XOR gate to 12, with pin spans and tracks chosen
+       so that every pin keeps two landings after routing. A 10-site XOR and three more 11-site
+       placements did not route.
+     - The ``access_min`` row of ``signoff/core.toml``; ``runs/access-core.md``.
+     - fixed
+   * - R19
+     - After extraction the TDPL inverter spreads more than the SABL inverter at equal loads
+       (NED 1.34 % against 0.86 % at tt). Its schematic spread is 0.02 %. The extracted netlist
+       couples A to dyn_n with 0.13 fF and A_N to dyn with 0.03 fF, and EVAL to dyn_n with
+       0.25 fF and to dyn with 0.06 fF. That imbalance is a likely cause of the spread between
+       the two input values, but no run has tested it yet.
+     - medium
+     - Not fixed. The inverter meets its 3 % row. A layout with balanced rails, or the sizing
+       loop, must bring its spread below the SABL inverter's before the ``ned_ratio`` goal can
+       hold for the inverter.
+     - The ``inv_spread`` rows in ``signoff/core.limits.toml`` (``runs/energy-core.md``).
+     - open, listed in ``signoff/pending`` with the ``ned_ratio`` goals
 
 Cases of the second review
 --------------------------
@@ -280,8 +317,10 @@ Findings of the review of the second review's changes
      - The comparison asked for SABL unequal-load figures that no bench printed.
      - medium
      - The SABL benches use the same three copies and print the same figures.
-     - The SABL energy benches.
-     - to come (SABL gates), listed in ``signoff/pending``
+     - The SABL energy benches (``energy_sabl_inv``, ``energy_sabl_and2``, ``energy_sabl_xor2`` in
+       ``signoff/core.toml``), whose ``ned_unequal_pct``, ``ned_pct``, ``nsd_pct`` and energies
+       are measured rows (``runs/energy-core.md``).
+     - covered
    * - T4
      - The handover interlock lets go at its inverter's trip point, and a 20 fF grant at ss is
        still near 0.2 V when the other grant rises, so the clean mutex would fail its own row.

@@ -17,6 +17,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 BENCHES = ROOT / "benches"
 AND2 = ROOT / "cells" / "pvr_tdpl_and2_1" / "pvr_tdpl_and2_1.spice"
 PORTS = ["A", "A_N", "B", "B_N", "EVAL", "DISCHARGE", "Y", "Y_N", "VDD", "VSS"]
+SABL_PORTS = ["A", "A_N", "B", "B_N", "CLK", "Y", "Y_N", "VDD", "VSS"]
 VDD = 1.2
 
 # bounds of the spec rows, which judge the printed figures
@@ -431,6 +432,10 @@ def test_deck_drives_the_sequence():
     ("pvr_tdpl_and2_1", "energy_and2.sp"),
     ("pvr_tdpl_xor2_1", "energy_xor2.sp"),
     (energy.CAPACITOR, "energy_cap.sp"),
+    ("pvr_tdpl_inv_1", "energy_inv.sp"),
+    ("pvr_sabl_inv_1", "energy_sabl_inv.sp"),
+    ("pvr_sabl_and2_1", "energy_sabl_and2.sp"),
+    ("pvr_sabl_xor2_1", "energy_sabl_xor2.sp"),
 ])
 def test_committed_deck_is_current(cell, deck, tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
@@ -449,6 +454,87 @@ def test_capacitor_deck_has_one_supply():
     assert len(re.findall(r"^\.measure tran q_\d+ integ i\(vcell\) ", text, re.M)) == 16
 
 
+# SABL deck writer
+
+def sabl_deck(**options):
+    bench = energy.cell_bench("pvr_sabl_and2_1", SABL_PORTS, **options)
+    return bench, energy.signoff_deck(bench, "pivotrail energy-deck pvr_sabl_and2_1 --out x.sp")
+
+
+def test_sabl_style_from_the_ports():
+    bench, text = sabl_deck()
+    assert bench.style is protocol.SABL and bench.style.steps == 2
+    assert energy.cell_bench("pvr_tdpl_and2_1", PORTS).style is protocol.TDPL
+    assert re.search(r"^\.control\n(.*\n)*?set num_threads=1\n(.*\n)*?\.endc", text, re.M)
+    assert re.search(r"^\.tran 2e-12 3\.4e-08 0 2e-12$", text, re.M)
+    assert not re.search(r"^V(eval|discharge) ", text, re.M)
+    assert "over its two steps" in text and "four" not in text
+    for copy in COPIES:
+        nodes = re.search(rf"^X{copy} (.*) pvr_sabl_and2_1$", text, re.M).group(1).split()
+        assert nodes == ["a", "a_n", "b", "b_n", "clk", f"{copy}_y", f"{copy}_y_n", f"{copy}_vdd", "0"]
+
+
+def test_sabl_deck_with_both_styles_pins_fails():
+    with pytest.raises(EnergyError, match="not those of a dual-rail gate"):
+        energy.cell_bench("pvr_sabl_and2_1", SABL_PORTS + ["EVAL", "DISCHARGE"])
+
+
+def test_sabl_clock_and_inputs():
+    bench, text = sabl_deck()
+    rails = {name: pwl_points(text, name) for name in ("a", "a_n", "b", "b_n", "clk")}
+
+    def level(name, time):
+        return np.interp(time, *rails[name]) / VDD
+
+    step, edge = energy.STEP, energy.EDGE
+    for cycle, value in enumerate(bench.values):
+        rise, fall = (2 * cycle + 1) * step, (2 * cycle + 2) * step
+        assert level("clk", rise - step / 2) == 0 and level("clk", rise + step / 2) == 1
+
+        # the valid rail rises and falls with CLK, the other holds the spacer
+        for name in ("a", "b"):
+            valid, other = (name, name + "_n") if value[name.upper()] else (name + "_n", name)
+            for time in (rise - step / 2, rise + edge / 2, rise + step / 2, fall + edge / 2, fall + step / 2):
+                assert level(valid, time) == pytest.approx(level("clk", time))
+                assert level(other, time) == 0
+    assert level("clk", bench.tstop) == 1
+
+
+def test_sabl_windows_and_measure_times():
+    bench, text = sabl_deck()
+    assert bench.window(1) == pytest.approx((2e-9, 4e-9))
+    assert bench.evaluate(1) == pytest.approx((3e-9, 4e-9))
+    for copy in COPIES:
+        windows = re.findall(rf"^\.measure tran q_{copy}_(\d+) integ i\(v{copy}\) from=(\S+) to=(\S+)$",
+                             text, re.M)
+        assert [int(cycle) for cycle, *_ in windows] == list(range(1, 17))
+        for cycle, start, end in windows:
+            assert float(start) == pytest.approx(2e-9 * int(cycle))
+            assert float(end) == pytest.approx(2e-9 * (int(cycle) + 1))
+
+    # CLK starts to fall at the level measure, and the peak covers evaluate
+    for cycle in (1, 16):
+        level = re.search(rf"^\.measure tran lvl_equal_y_{cycle} find v\(equal_y\) at=(\S+)$", text, re.M)
+        peak = re.search(rf"^\.measure tran peak_equal_y_n_{cycle} max v\(equal_y_n\) "
+                         rf"from=(\S+) to=(\S+)$", text, re.M)
+        assert float(level.group(1)) == pytest.approx((2 * cycle + 2) * 1e-9)
+        assert [float(time) for time in peak.groups()] == pytest.approx([(2 * cycle + 1) * 1e-9,
+                                                                         (2 * cycle + 2) * 1e-9])
+    assert re.search(r"^wrdata energy\.dat i\(vequal\) i\(vy_heavy\) i\(vy_n_heavy\) v\(clk\) v\(a\) ",
+                     text, re.M)
+    assert "v(eval)" not in text
+
+
+def test_sabl_deck_reads_back():
+    bench, text = sabl_deck(step=0.8e-9)
+    read = energy.read_deck_bench(text)
+    assert read.style is protocol.SABL and read.subckt == "pvr_sabl_and2_1"
+    assert read.step == pytest.approx(0.8e-9) and read.cycles == bench.cycles == 16
+    assert read.values == bench.values and read.ports == bench.ports
+    assert [copy.loads for copy in read.copies] == [copy.loads for copy in bench.copies]
+    assert read.window(16) == pytest.approx(bench.window(16))
+
+
 # a written run folder with known waveforms
 
 def step_waveform(levels, bench, high=VDD):
@@ -463,11 +549,12 @@ def by_copy(value, default):
     return {copy: value or default for copy in COPIES}
 
 
-def write_run(folder, charges=None, delays=None, levels=None, peaks=None, tops=None, dt=10e-12):
-    """Deck, log and waveforms of a run of the AND gate that signoff would leave.
+def write_run(folder, charges=None, delays=None, levels=None, peaks=None, tops=None, dt=10e-12,
+              cell="pvr_tdpl_and2_1", ports=PORTS):
+    """Deck, log and waveforms of a run of an AND gate that signoff would leave.
 
     Each keyword holds one list for every copy, or a dict of lists by copy name."""
-    bench = energy.cell_bench("pvr_tdpl_and2_1", PORTS)
+    bench = energy.cell_bench(cell, ports)
     cycles = bench.cycles
     charges = by_copy(charges, [30e-15] * cycles)
     delays = by_copy(delays, [100e-12] * cycles)
@@ -477,9 +564,10 @@ def write_run(folder, charges=None, delays=None, levels=None, peaks=None, tops=N
     time = np.round(np.arange(0, bench.tstop + dt / 2, dt), 15)
 
     columns = {}
-    steps = {"eval": list(protocol.EVAL_STEPS) * len(bench.values)}
+    clock, pattern = bench.style.controls[0]
+    steps = {clock.lower(): list(pattern) * len(bench.values)}
     for name in bench.inputs:
-        steps[name.lower()], steps[name.lower() + "_n"] = protocol.rail_steps(bench.values, name)
+        steps[name.lower()], steps[name.lower() + "_n"] = protocol.rail_steps(bench.values, name, bench.style)
     for name, rail in steps.items():
         columns[f"v({name})"] = np.interp(time, *step_waveform(rail, bench))
 
@@ -498,6 +586,12 @@ def write_run(folder, charges=None, delays=None, levels=None, peaks=None, tops=N
             arrival = start + bench.edge / 2 + (2 * bench.step if delay is None else delay)
             top = tops[copy.name][cycle - 1]
             rail, other = ("y", "y_n") if expected[cycle - 1] else ("y_n", "y")
+
+            # SABL precharge pulls the correct output low again as CLK falls
+            if bench.style is protocol.SABL:
+                outputs[rail] += np.interp(time, [arrival - 10e-12, arrival + 10e-12, end, end + 20e-12],
+                                           [0, top, top, 0])
+                continue
             outputs[rail] += np.interp(time, [arrival - 10e-12, arrival + 10e-12, end, end + 20e-12,
                                               end + 2 * bench.step, end + 2 * bench.step + 20e-12],
                                        [0, top, top, VDD, VDD, 0])
@@ -771,6 +865,69 @@ def test_run_stopped_early(tmp_path):
     log = tmp_path / "run.log"
     log.write_text(log.read_text().replace("tend = 6.800000e-08", "tend = 6.000000e-08"))
     with pytest.raises(protocol.ProtocolError, match="stopped"):
+        analyse(tmp_path)
+
+
+# SABL evaluation check
+
+def sabl_run(folder, **options):
+    return write_run(folder, cell="pvr_sabl_and2_1", ports=SABL_PORTS, **options)
+
+
+def sabl_expected():
+    bench = energy.cell_bench("pvr_sabl_and2_1", SABL_PORTS)
+    return protocol.expected_values(bench.subckt, bench.values[1:])
+
+
+def test_sabl_run(tmp_path):
+    sabl_run(tmp_path)
+    run = analyse(tmp_path)
+    assert run.bench.style is protocol.SABL
+    figures = run.figures()
+    assert figures["eval_errors"] == 0
+    assert figures["delay_ps"] == pytest.approx(100, abs=0.01)
+    assert figures["route_mismatch_pct"] < 1e-4
+
+
+@pytest.mark.parametrize("offset, errors", [(1e-6, 0), (-1e-6, 1)])
+def test_sabl_correct_level_at_bound(tmp_path, offset, errors):
+    expected = sabl_expected()
+    levels = [(VDD, 0.0) if bit else (0.0, VDD) for bit in expected]
+    high = 0.9 * VDD + offset
+    levels[6] = (high, 0.0) if expected[6] else (0.0, high)
+    sabl_run(tmp_path, levels=levels)
+    assert analyse(tmp_path).figures()["eval_errors"] == errors
+
+
+@pytest.mark.parametrize("offset, errors", [(1e-6, 1), (-1e-6, 0)])
+def test_sabl_false_level_at_bound(tmp_path, offset, errors):
+    expected = sabl_expected()
+    low = 0.1 * VDD + offset
+    levels = [(VDD, 0.0) if bit else (0.0, VDD) for bit in expected]
+    peaks = [(VDD, 0.003) if bit else (0.003, VDD) for bit in expected]
+    levels[-1] = peaks[-1] = (VDD, low) if expected[-1] else (low, VDD)
+    sabl_run(tmp_path, levels=levels, peaks=peaks)
+    assert analyse(tmp_path).figures()["eval_errors"] == errors
+
+
+def test_sabl_false_pulse_ending_low(tmp_path):
+    expected = sabl_expected()
+    peaks = [(VDD, 0.003) if bit else (0.003, VDD) for bit in expected]
+    peaks[0] = (VDD, 0.5) if expected[0] else (0.5, VDD)
+    sabl_run(tmp_path, peaks={"y_n_heavy": peaks})
+    run = analyse(tmp_path)
+    assert [copy.flags[0] for copy in run.copies] == [False, False, True]
+    assert run.figures()["eval_errors"] == 1
+
+
+@pytest.mark.parametrize("name", ["lvl_equal_y_3", "peak_y_heavy_y_n_12"])
+def test_sabl_garbled_log(tmp_path, name):
+    sabl_run(tmp_path)
+    log = tmp_path / "run.log"
+    text = log.read_text()
+    assert re.search(rf"(?m)^{name} = ", text)
+    log.write_text(re.sub(rf"(?m)^{name} = (\S+)", rf"{name} = \1V", text))
+    with pytest.raises(protocol.ProtocolError, match=f"unparsed measurement line: {name}"):
         analyse(tmp_path)
 
 

@@ -6,11 +6,14 @@ from pathlib import Path
 import pytest
 
 from pivotrail.protocol import (
+    SABL,
+    TDPL,
     ProtocolError,
     eval_errors,
     eval_flags,
     expected_values,
     parse_log,
+    rail_steps,
     read_ports,
     run_deck,
     simulate,
@@ -89,6 +92,23 @@ def test_expected_and2():
     assert expected_values("pvr_tdpl_and2_1", ALL_VALUES) == [0, 0, 0, 1]
     with pytest.raises(ProtocolError):
         expected_values("pvr_tdpl_mux9_1", ALL_VALUES)
+
+
+def test_expected_inv_and_sabl():
+    assert expected_values("pvr_tdpl_inv_1", [{"A": 0}, {"A": 1}]) == [1, 0]
+    assert expected_values("pvr_sabl_inv_1", [{"A": 0}, {"A": 1}]) == [1, 0]
+    assert expected_values("pvr_sabl_and2_1", ALL_VALUES) == [0, 0, 0, 1]
+    assert expected_values("pvr_sabl_xor2_1", ALL_VALUES) == [0, 1, 1, 0]
+    for name in ("pvr_sabl_mux9_1", "pvr_cml_and2_1"):
+        with pytest.raises(ProtocolError):
+            expected_values(name, ALL_VALUES)
+
+
+def test_rail_steps_per_style():
+    values = [{"A": 1}, {"A": 0}]
+    assert rail_steps(values, "A") == ([0, 1, 1, 1, 0, 0, 1, 1], [0, 0, 1, 1, 0, 1, 1, 1])
+    assert rail_steps(values, "A", SABL) == ([0, 1, 0, 0], [0, 0, 0, 1])
+    assert SABL.clock == "CLK" and SABL.steps == 2 and TDPL.steps == 4
 
 
 # deck writer

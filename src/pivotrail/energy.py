@@ -1,4 +1,4 @@
-"""Energy per data cycle of TDPL cells, over a de Bruijn sequence of input values.
+"""Energy per data cycle of TDPL and SABL cells, over a de Bruijn sequence of input values.
 
 A cell's bench holds three copies of the cell that see the same inputs and controls, each fed
 from a supply source of its own: one with equal loads on its two rails, and one with a heavy load
@@ -54,6 +54,9 @@ EQUAL = "equal"
 Y_HEAVY = "y_heavy"
 Y_N_HEAVY = "y_n_heavy"
 COPY_NAMES = (EQUAL, Y_HEAVY, Y_N_HEAVY)
+
+# steps per cycle, as the deck comments spell them
+COUNT_WORDS = {2: "two", 4: "four"}
 
 LOAD_NOTE = (
     "Three copies of the cell see the same inputs and controls, and each has a supply source of its "
@@ -151,6 +154,7 @@ class Bench:
     heavy_ff: float = HEAVY_FF
     known_ff: float = 0.0
     ports: tuple = ()
+    style: protocol.Style = protocol.TDPL
 
     @property
     def cycles(self):
@@ -158,18 +162,18 @@ class Bench:
 
     @property
     def tstop(self):
-        return 4 * len(self.values) * self.step
+        return self.style.steps * len(self.values) * self.step
 
     @property
     def max_points(self):
         return 10 * math.ceil(self.tstop / self.tmax)
 
     def window(self, cycle):
-        start = 4 * cycle * self.step
-        return start, start + 4 * self.step
+        start = self.style.steps * cycle * self.step
+        return start, start + self.style.steps * self.step
 
     def evaluate(self, cycle):
-        start = (4 * cycle + 1) * self.step
+        start = (self.style.steps * cycle + 1) * self.step
         return start, start + self.step
 
     @property
@@ -190,18 +194,20 @@ class Bench:
             return [f"i({SUPPLY})", "v(charge)", "v(known)"]
         rails = [f"v({name.lower()}{suffix})" for name in self.inputs for suffix in ("", "_n")]
         outputs = [f"v({copy.output(pin)})" for copy in self.copies for pin in self.outputs]
-        return [*(copy.current for copy in self.copies), "v(eval)", *rails, *outputs]
+        clock = f"v({self.style.clock.lower()})"
+        return [*(copy.current for copy in self.copies), clock, *rails, *outputs]
 
 
 def cell_bench(subckt, ports, **options):
-    """The bench of a dual-rail cell with these ports."""
+    """The bench of a dual-rail cell with these ports, in the style that its control pins name."""
     upper = [port.upper() for port in ports]
     outputs = {OUTPUT, OUTPUT + "_N"}
     inputs = [port for port in upper if port + "_N" in upper and port not in outputs]
-    known = {*inputs, *(name + "_N" for name in inputs), *outputs, "EVAL", "DISCHARGE", "VDD", "VSS"}
-    if not inputs or sorted(known) != sorted(upper):
-        raise EnergyError(f"{subckt} ports {ports} are not those of a dual-rail gate")
-    return Bench(subckt, inputs, input_values(inputs), ports=tuple(upper), **options)
+    for style in protocol.STYLES.values():
+        known = {*inputs, *(name + "_N" for name in inputs), *outputs, *style.pins, "VDD", "VSS"}
+        if inputs and sorted(known) == sorted(upper):
+            return Bench(subckt, inputs, input_values(inputs), ports=tuple(upper), style=style, **options)
+    raise EnergyError(f"{subckt} ports {ports} are not those of a dual-rail gate")
 
 
 def capacitor_bench(**options):
@@ -237,9 +243,9 @@ def cell_lines(bench):
 
     rails = {}
     for name in bench.inputs:
-        rails[name], rails[name + "_N"] = protocol.rail_steps(bench.values, name)
-    rails["EVAL"] = list(protocol.EVAL_STEPS) * cycles
-    rails["DISCHARGE"] = list(protocol.DISCHARGE_STEPS) * cycles
+        rails[name], rails[name + "_N"] = protocol.rail_steps(bench.values, name, bench.style)
+    for pin, levels in bench.style.controls:
+        rails[pin] = list(levels) * cycles
 
     lines += ["", "* controls and inputs, shared by the copies"]
     for name, levels in rails.items():
@@ -278,8 +284,9 @@ def body_lines(bench):
     lines = cell_lines(bench) if bench.subckt else capacitor_lines(bench)
     lines += ["", f".tran {bench.tmax:.6g} {bench.tstop:.9g} 0 {bench.tmax:.6g}"]
 
+    count = COUNT_WORDS[bench.style.steps]
     if bench.subckt:
-        lines += ["", "* charge per measured cycle of each copy, over its four steps"]
+        lines += ["", f"* charge per measured cycle of each copy, over its {count} steps"]
         for copy in bench.copies:
             for cycle in range(1, bench.cycles + 1):
                 start, end = bench.window(cycle)
@@ -295,7 +302,7 @@ def body_lines(bench):
                     lines.append(f".measure tran peak_{node}_{cycle} max v({node}) "
                                  f"from={start:.9g} to={end:.9g}")
     else:
-        lines += ["", "* charge per measured cycle, over its four steps"]
+        lines += ["", f"* charge per measured cycle, over its {count} steps"]
         for cycle in range(1, bench.cycles + 1):
             start, end = bench.window(cycle)
             lines.append(f".measure tran q_{cycle} integ i({SUPPLY}) from={start:.9g} to={end:.9g}")
@@ -406,7 +413,7 @@ def read_deck_bench(text):
     if not match:
         raise EnergyError("the deck has no .tran line with a stop time and a maximum step")
     bench.tmax = float(match.group(2))
-    bench.step = float(match.group(1)) / (4 * len(bench.values))
+    bench.step = float(match.group(1)) / (bench.style.steps * len(bench.values))
     return bench
 
 
@@ -618,12 +625,13 @@ class Result:
 def cycle_delays(data, bench, expected, vdd, copy):
     """Per cycle, the 50 % delay of the copy's correct output inside evaluate, or None."""
     time = data["time"]
+    clock = bench.style.clock
     delays = []
     for cycle, (value, bit) in enumerate(zip(bench.values[1:], expected), start=1):
         start, end = bench.evaluate(cycle)
-        edges = [rising_edge(time, data["v(eval)"], vdd / 2, start, end)]
+        edges = [rising_edge(time, data[f"v({clock.lower()})"], vdd / 2, start, end)]
         if edges[0] is None:
-            raise EnergyError(f"EVAL does not rise in the evaluate step of cycle {cycle}")
+            raise EnergyError(f"{clock} does not rise in the evaluate step of cycle {cycle}")
 
         # the inputs as driven must be the sequence's
         for name in bench.inputs:
@@ -723,7 +731,7 @@ def simulate(run_dir, netlist, subckt, corner="mos_tt", **options):
 
 def deck_main(argv=None, prog="pivotrail energy-deck"):
     parser = argparse.ArgumentParser(prog=prog, description="Write the energy bench of a "
-                                     "TDPL cell, or the capacitor bench, for signoff.")
+                                     "TDPL or SABL cell, or the capacitor bench, for signoff.")
     parser.add_argument("cell", help=f"cell name, whose schematic is cells/CELL/CELL.spice, "
                         f"or {CAPACITOR} for the capacitor bench")
     parser.add_argument("--out", required=True)
@@ -749,7 +757,7 @@ def deck_main(argv=None, prog="pivotrail energy-deck"):
 
 
 def main(argv=None, prog="python -m pivotrail.energy"):
-    parser = argparse.ArgumentParser(prog=prog, description="Energy benches of TDPL cells.")
+    parser = argparse.ArgumentParser(prog=prog, description="Energy benches of TDPL and SABL cells.")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("post", help="figures of a signoff run, from $SIGNOFF_DIR")
     running = commands.add_parser("run", help="run a bench with ngspice in a folder of its own")

@@ -23,8 +23,12 @@ CORNERS = {
 EVAL_STEPS = (0, 1, 1, 0)
 DISCHARGE_STEPS = (0, 0, 1, 1)
 
-# true-rail function per cell family, by the name part after pvr_tdpl_
+# SABL clock per step of one data cycle: precharge, evaluate
+CLK_STEPS = (0, 1)
+
+# true-rail function per cell family, by the name part after pvr_tdpl_ or pvr_sabl_
 FUNCTIONS = {
+    "inv": lambda value: 1 - value["A"],
     "and2": lambda value: value["A"] & value["B"],
     "xor2": lambda value: value["A"] ^ value["B"],
 }
@@ -40,6 +44,32 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 class ProtocolError(Exception):
     """A protocol run or its result that cannot be trusted."""
+
+
+@dataclass(frozen=True)
+class Style:
+    """Control pins of a logic style, each with its levels per step of one data cycle.
+
+    The first pin rises at the start of evaluate, the second step of every cycle."""
+    name: str
+    controls: tuple
+
+    @property
+    def clock(self):
+        return self.controls[0][0]
+
+    @property
+    def pins(self):
+        return tuple(pin for pin, _ in self.controls)
+
+    @property
+    def steps(self):
+        return len(self.controls[0][1])
+
+
+TDPL = Style("tdpl", (("EVAL", EVAL_STEPS), ("DISCHARGE", DISCHARGE_STEPS)))
+SABL = Style("sabl", (("CLK", CLK_STEPS),))
+STYLES = {style.name: style for style in (TDPL, SABL)}
 
 
 @dataclass
@@ -100,16 +130,20 @@ def pwl(levels, step, edge, high, delay=0.0, late_edge=None):
     return " ".join(f"{time:.9g} {volt:.6g}" for time, volt in points)
 
 
-def rail_steps(values, name):
-    """Step levels of both rails of input `name` over all cycles."""
+def rail_steps(values, name, style=TDPL):
+    """Step levels of both rails of input `name` over all cycles.
+
+    The rails hold the spacer in the first step of a cycle and the value in evaluate. Any
+    later steps (discharge and release in TDPL) hold both rails high."""
     true_rail = []
     complement = []
+    after = [1] * (style.steps - 2)
     for value in values:
         bit = value[name]
         if bit not in (0, 1):
             raise ProtocolError(f"input {name} = {bit!r} is not 0 or 1")
-        true_rail += [0, bit, 1, 1]
-        complement += [0, 1 - bit, 1, 1]
+        true_rail += [0, bit, *after]
+        complement += [0, 1 - bit, *after]
     return true_rail, complement
 
 
@@ -372,7 +406,7 @@ def eval_errors(levels, expected, vdd, peaks=None):
 
 def expected_values(subckt, values):
     """True-rail output per cycle, from the cell name."""
-    match = re.fullmatch(r"pvr_tdpl_([a-z0-9]+)_\d+", subckt)
+    match = re.fullmatch(r"pvr_(?:tdpl|sabl)_([a-z0-9]+)_\d+", subckt)
     if not match or match.group(1) not in FUNCTIONS:
         raise ProtocolError(f"no protocol function known for {subckt}")
     function = FUNCTIONS[match.group(1)]

@@ -15,11 +15,17 @@ own site `pvr_site_dh`.
 | pvr_tdpl_xor2_1 | TDPL XOR/XNOR, Y = A ^ B during evaluate | A A_N B B_N EVAL DISCHARGE, Y Y_N | 5.76 x 7.56 |
 | pvr_cel2_1 | Muller C-element, Y follows A and B when they agree | A B, Y | 3.36 x 7.56 |
 | pvr_phase3_1 | three-phase controller, steps EVAL and DISCHARGE through charge, evaluate, discharge and release on each rising CLK edge | CLK RESET_N, EVAL DISCHARGE | 14.88 x 7.56 |
+| pvr_tdpl_inv_1 | TDPL dual-rail inverter, Y = A_N during evaluate | A A_N EVAL DISCHARGE, Y Y_N | 5.28 x 7.56 |
+| pvr_sabl_inv_1 | SABL reference inverter, Y = CLK & A_N | A A_N CLK, Y Y_N | 3.84 x 7.56 |
+| pvr_sabl_and2_1 | SABL reference AND/NAND, Y = CLK & A & B | A A_N B B_N CLK, Y Y_N | 5.28 x 7.56 |
+| pvr_sabl_xor2_1 | SABL reference XOR/XNOR, Y = CLK & (A ^ B) | A A_N B B_N CLK, Y Y_N | 5.76 x 7.56 |
 
 A TDPL gate's controls must follow the Gray order (EVAL, DISCHARGE) = 00, 10, 11, 01, which
 pvr_phase3_1 produces. Its outputs are spacers (both low) while charging, one rail rises in
-evaluate, and both are high during discharge and release. The Liberty and Verilog views are in
-`views/`, and `runs/` holds the reports of the runs behind them.
+evaluate, and both are high during discharge and release. A SABL gate has a single clock: its
+outputs are low while CLK is low (precharge) and one rises while CLK is high (evaluate). The SABL
+gates are the reference that the TDPL gates are compared with, and have no timing views yet. The
+Liberty and Verilog views are in `views/`, and `runs/` holds the reports of the runs behind them.
 
 ## Building and signing off
 
@@ -34,7 +40,8 @@ make test    # run the unit tests and the whole sign-off
 characterises the cells from the netlists that `signoff extract` writes (Liberty at tt and
 ss in `build/lib/`, Verilog with specify delays in `build/verilog/`), places and routes the
 central block (`block/central/`) with OpenROAD-flow-scripts in `build/block/central/`, and runs
-`signoff run signoff/central.toml`. The committed copies of the views are in `views/`, and the
+`signoff run signoff/central.toml` for the central cells and then `signoff run signoff/core.toml`
+for the other cells built so far. Each cell is signed off by exactly one of the two. The committed copies of the views are in `views/`, and the
 sign-off compares them with the rebuilt ones. `make test` builds, characterises and routes, runs
 the unit tests, signs off and prints `signoff/pending` at the end, even when an earlier stage has
 failed. Every stage logs one line with its wall and CPU time, so a slow stage is easy to find in
