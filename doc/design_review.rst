@@ -29,8 +29,9 @@ Findings of the design review
        at tt only; faults point at their cheapest failing row.
      - Wall and CPU time per stage in the CI log (``scripts/stage``); the run under
        ``taskset -c 0,1`` in ``runs/ci-cost.md`` (16 min 50 s and 28.8 core-minutes for the four
-       central cells and their block), renewed whenever the budget moves.
-     - covered for the central cells
+       central cells and their block; 18 min 10 s and 31.5 core-minutes with the TDPL inverter
+       and the SABL gates, before their characterisation), renewed whenever the budget moves.
+     - covered for the cells built so far
    * - R2
      - An unfiltered mutex at its balance point holds both grants near 0.5 V together, so a
        "both above VDD/2" row passes the planted missing-filter fault.
@@ -63,8 +64,12 @@ Findings of the design review
      - The ``*_routes`` and ``*_ned_routes`` rows of both central gates, and
        ``runs/convergence-energy-and2.md`` and ``runs/convergence-energy-xor2.md`` (with the
        three-copy benches, NED moves by 0.0010 and 0.0133 points and ``ned_unequal_pct`` by
-       0.0016 and 0.0128 points when the step is halved).
-     - covered for the central gates
+       0.0016 and 0.0128 points when the step is halved). The same rows and records for the TDPL
+       inverter and the SABL gates (``runs/convergence-energy-inv.md`` and
+       ``runs/convergence-energy-sabl-*.md``), where NED moves by 0.0177 points at most, except
+       the SABL AND gate at ss (0.0238 points).
+     - covered for the central gates and the core gates built so far; the SABL AND gate's
+       convergence at ss is over 0.02 points and listed in ``signoff/pending``
    * - R5
      - With the output inverter inside the C-element, leaving B out of the NMOS stack lets A
        alone raise Y; the mutex filter sentence had the same reversal.
@@ -236,6 +241,18 @@ Findings of later work
        hold for the inverter.
      - The ``inv_spread`` rows in ``signoff/core.limits.toml`` (``runs/energy-core.md``).
      - open, listed in ``signoff/pending`` with the ``ned_ratio`` goals
+   * - R20
+     - The SABL gates are drawn with the TDPL gates' placement and no balancing of their rails.
+       After extraction the SABL AND gate's dyn_n and Y_N carry 1.38 fF more than dyn and Y, and
+       a SABL cycle pays for the side that fires, so its NED is 13.2 % at tt against 2.5 % for its
+       schematic. A TDPL-over-SABL ratio taken from it flatters TDPL.
+     - medium
+     - Not fixed. The report gives the hand figure (1.99 fJ between a Y_N and a Y cycle, against
+       1.85 fJ measured) and says that these SABL figures are not the best SABL can do here. A
+       balanced SABL layout, or the sizing loop run on the SABL gates, would give the fairer
+       reference.
+     - ``runs/energy-core.md``, from the SABL benches of ``signoff/core.toml``.
+     - open, named with the ``ned_ratio`` goals in ``signoff/pending``
 
 Cases of the second review
 --------------------------

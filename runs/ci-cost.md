@@ -1,4 +1,4 @@
-# CI cost of the central cells
+# CI cost of the library
 
 CI must end within 60 minutes on a 2-core machine, so we keep its cost in core-minutes: the CPU
 time of every stage, as `scripts/stage` prints it in the CI log. The plan allows 100
@@ -6,7 +6,51 @@ core-minutes in all and at most 7 for each cell (its characterisation, its share
 `signoff run` and its benches), 14 for the full adder. Faults have a budget line of their own
 (6 core-minutes for the whole library).
 
-## Two-core record
+## Two-core record with the first core cells
+
+We ran `taskset -c 0,1 bash .ci/run` again with an empty HOME on a clean clone of commit 0ae01b1,
+which adds the TDPL inverter, the three SABL gates and `signoff run signoff/core.toml`. During
+its first ten minutes up to three `signoff sim` runs of the convergence records ran on the same
+machine without a core mask, so they may have shared cores 0 and 1 with it.
+
+| stage | wall (s) | CPU (s) |
+|---|---:|---:|
+| venv | 18.0 | 21.1 |
+| build | 15.5 | 15.6 |
+| extract | 2.0 | 3.0 |
+| characterise | 294.4 | 570.2 |
+| specify | 3.9 | 4.0 |
+| block | 79.8 | 102.8 |
+| unit | 61.8 | 61.6 |
+| signoff-central | 501.6 | 897.6 |
+| signoff-core | 110.6 | 211.1 |
+| whole run | 1089.6 | 1889.1 |
+
+The whole run took 18 min 10 s and 31.5 core-minutes, 2.7 more than the record below, and the
+two cores were busy 87 % of the time. Both
+sign-off runs ended SIGNOFF OPEN with only rows of `signoff/pending` open. The core cells have no
+Liberty yet, so none of that is characterisation. Their share is the core sign-off (211 s), the
+build of four more cells and the new unit tests.
+
+To split the core sign-off by cell, we ran `signoff run` once per cell with a configuration that
+lists only that cell, its energy bench and its `[[cell]]` entry (`build/probe/cost-<cell>.toml`,
+tree of commit 0ae01b1, each run held to two cores of its own with `taskset`). Each such run pays
+alone for the fixed start of DRC, abutment and logic that the whole run shares, so the four add
+up to 296 s against 211 s. The bench column is the CPU of the committed deck at tt and ss, from
+the 2 ps runs of the convergence records.
+
+| cell | sign-off alone (s) | of which the energy bench (s) | total (core-min) |
+|---|---:|---:|---:|
+| pvr_tdpl_inv_1 | 63.3 | 19.9 | 1.1 |
+| pvr_sabl_inv_1 | 53.4 | 12.0 | 0.9 |
+| pvr_sabl_and2_1 | 87.8 | 36.5 | 1.5 |
+| pvr_sabl_xor2_1 | 91.5 | 36.0 | 1.5 |
+
+Each is far under the cap of 7 core-minutes, because characterisation, and with it the arcs
+check, comes later. The AND and XOR gates of the central configuration cost 4.7 and 6.4 with
+theirs, so the SABL gates should land near those figures once they are characterised.
+
+## Two-core record of the central cells
 
 We ran `taskset -c 0,1 bash .ci/run` with an empty HOME on a clean clone of commit 1a6efa7, on
 this 8-core machine held to two cores. Nothing else ran on those two cores.
