@@ -230,17 +230,17 @@ Findings of later work
      - The ``access_min`` row of ``signoff/core.toml``; ``runs/access-core.md``.
      - fixed
    * - R19
-     - After extraction the TDPL inverter spreads more than the SABL inverter at equal loads
-       (NED 1.34 % against 0.86 % at tt). Its schematic spread is 0.02 %. The extracted netlist
-       couples A to dyn_n with 0.13 fF and A_N to dyn with 0.03 fF, and EVAL to dyn_n with
-       0.25 fF and to dyn with 0.06 fF. That imbalance is a likely cause of the spread between
-       the two input values, but no run has tested it yet.
+     - The first layout of the TDPL inverter spread more than the SABL inverter at equal loads
+       after extraction (NED 1.34 % against 0.86 % at tt), where its schematic spreads 0.02 %.
+       Its extracted netlist coupled EVAL to dyn_n with 0.25 fF and to dyn with 0.06 fF. Setting
+       the two equal in a copy of the netlist brought NED to 0.03 %, so that coupling was the
+       cause.
      - medium
-     - Not fixed. The inverter meets its 3 % row. A layout with balanced rails, or the sizing
-       loop, must bring its spread below the SABL inverter's before the ``ned_ratio`` goal can
-       hold for the inverter.
-     - The ``inv_spread`` rows in ``signoff/core.limits.toml`` (``runs/energy-core.md``).
-     - open, listed in ``signoff/pending`` with the ``ned_ratio`` goals
+     - The footer and the EVAL pin are centred on the precharge pair, with the DISCHARGE pin one
+       track up. NED is now 0.33 % at tt and 0.24 % at ss, under the stretch bound of 0.5 %.
+     - The ``inv_spread`` and ``inv_spread_stretch`` rows in ``signoff/core.limits.toml``;
+       ``runs/energy-core.md`` (the netlist edits and both layouts).
+     - fixed
    * - R20
      - The SABL gates are drawn with the TDPL gates' placement and no balancing of their rails.
        After extraction the SABL AND gate's dyn_n and Y_N carry 1.38 fF more than dyn and Y, and

@@ -47,7 +47,9 @@ the 2 ps runs of the convergence records.
 | pvr_sabl_xor2_1 | 91.5 | 36.0 | 1.5 |
 
 Each is far under the cap of 7 core-minutes, because characterisation, and with it the arcs
-check, comes later. The AND and XOR gates of the central configuration cost 4.7 and 6.4 with
+check, comes later. The inverter was timed in its first layout. Commit dbd8eac redrew it, and
+its bench then took 12.8 s at tt and 12.7 s at ss (`runs/convergence-energy-inv.md`, on eight
+cores with three other runs), about the same as before. The AND and XOR gates of the central configuration cost 4.7 and 6.4 with
 theirs, so the SABL gates should land near those figures once they are characterised.
 
 ## Two-core record of the central cells

@@ -12,61 +12,61 @@ The 2 ps deck is the committed `benches/energy_inv.sp`. The 1 ps deck was writte
 and differs from it only in the generated-by line, the `.tran` line and the timepoint limit
 (`stop after`). Both ran through signoff with the same post script.
 
+This record is of the inverter as committed in dbd8eac, with its footer and EVAL pin centred on
+the precharge pair. The first layout of the inverter had its own record at NED 1.34 %, where
+halving the step moved NED by 0.0127 points at most.
+
 ## Results
 
-Each 2 ps column comes from the run `h4-inv-<corner>` and each 1 ps column from
-`h4-1ps-inv-<corner>`. The change is the 1 ps figure less the 2 ps one, taken from the unrounded
+Each 2 ps column comes from the run `h7-inv-<corner>` and each 1 ps column from
+`h7-1ps-inv-<corner>`. The change is the 1 ps figure less the 2 ps one, taken from the unrounded
 figures in each run's `post.log`.
 
 | figure | tt, 2 ps | tt, 1 ps | tt, change | ss, 2 ps | ss, 1 ps | ss, change |
 |---|---:|---:|---:|---:|---:|---:|
-| ned_pct | 1.3420 | 1.3293 | -0.0127 | 1.4748 | 1.4653 | -0.0096 |
-| ned_unequal_pct | 1.4672 | 1.4549 | -0.0123 | 1.5729 | 1.5638 | -0.0091 |
-| spread_y_heavy_pct | 1.4672 | 1.4549 | -0.0123 | 1.5729 | 1.5638 | -0.0091 |
-| spread_y_n_heavy_pct | 1.1753 | 1.1621 | -0.0131 | 1.3445 | 1.3352 | -0.0094 |
-| nsd_pct | 0.6751 | 0.6688 | -0.0063 | 0.7422 | 0.7374 | -0.0048 |
-| e_mean_fj | 43.282 | 43.287 | +0.004 | 35.319 | 35.325 | +0.005 |
-| e_min_fj | 42.990 | 42.997 | +0.007 | 35.057 | 35.064 | +0.007 |
-| e_max_fj | 43.575 | 43.576 | +0.001 | 35.582 | 35.585 | +0.004 |
-| e_mean_y_heavy_fj | 58.124 | 58.129 | +0.005 | 47.337 | 47.343 | +0.005 |
-| e_min_y_heavy_fj | 57.806 | 57.814 | +0.008 | 47.060 | 47.066 | +0.007 |
-| e_max_y_heavy_fj | 58.441 | 58.444 | +0.003 | 47.615 | 47.619 | +0.004 |
-| e_mean_y_n_heavy_fj | 58.069 | 58.075 | +0.005 | 47.297 | 47.302 | +0.006 |
-| e_min_y_n_heavy_fj | 57.815 | 57.823 | +0.008 | 47.059 | 47.067 | +0.007 |
-| e_max_y_n_heavy_fj | 58.324 | 58.326 | +0.002 | 47.534 | 47.538 | +0.004 |
-| route_mismatch_pct | 0.0360 | 0.0133 | -0.0227 | 0.0317 | 0.0124 | -0.0192 |
-| ned_route_diff_pts | 0.0221 | 0.0100 | -0.0120 | 0.0211 | 0.0099 | -0.0111 |
-| delay_ps | 218.40 | 218.41 | 0.00 | 361.79 | 361.81 | +0.02 |
-| delay_y_heavy_ps | 270.29 | 270.30 | 0.00 | 437.26 | 437.25 | -0.01 |
-| delay_y_n_heavy_ps | 285.96 | 285.96 | 0.00 | 469.19 | 469.22 | +0.03 |
+| ned_pct | 0.3296 | 0.3402 | +0.0106 | 0.2394 | 0.2495 | +0.0101 |
+| ned_unequal_pct | 0.4296 | 0.4408 | +0.0112 | 0.3143 | 0.3250 | +0.0107 |
+| spread_y_heavy_pct | 0.2061 | 0.2158 | +0.0097 | 0.1449 | 0.1550 | +0.0101 |
+| spread_y_n_heavy_pct | 0.4296 | 0.4408 | +0.0112 | 0.3143 | 0.3250 | +0.0107 |
+| nsd_pct | 0.1636 | 0.1689 | +0.0053 | 0.1170 | 0.1221 | +0.0051 |
+| e_mean_fj | 40.527 | 40.533 | +0.006 | 33.025 | 33.029 | +0.005 |
+| e_min_fj | 40.460 | 40.464 | +0.003 | 32.985 | 32.988 | +0.003 |
+| e_max_fj | 40.594 | 40.602 | +0.008 | 33.064 | 33.070 | +0.006 |
+| e_mean_y_heavy_fj | 55.284 | 55.289 | +0.005 | 44.974 | 44.979 | +0.005 |
+| e_min_y_heavy_fj | 55.242 | 55.245 | +0.003 | 44.950 | 44.953 | +0.003 |
+| e_max_y_heavy_fj | 55.326 | 55.333 | +0.007 | 44.998 | 45.004 | +0.006 |
+| e_mean_y_n_heavy_fj | 55.152 | 55.157 | +0.005 | 44.867 | 44.871 | +0.005 |
+| e_min_y_n_heavy_fj | 55.065 | 55.068 | +0.003 | 44.815 | 44.818 | +0.003 |
+| e_max_y_n_heavy_fj | 55.239 | 55.246 | +0.008 | 44.919 | 44.925 | +0.006 |
+| route_mismatch_pct | 0.0366 | 0.0135 | -0.0231 | 0.0327 | 0.0126 | -0.0201 |
+| ned_route_diff_pts | 0.0216 | 0.0102 | -0.0114 | 0.0216 | 0.0100 | -0.0115 |
+| delay_ps | 196.45 | 196.46 | +0.01 | 321.32 | 321.32 | 0.00 |
+| delay_y_heavy_ps | 263.67 | 263.68 | 0.00 | 427.92 | 427.91 | 0.00 |
+| delay_y_n_heavy_ps | 259.90 | 259.91 | +0.01 | 423.12 | 423.15 | +0.03 |
 | eval_errors | 0 | 0 | 0 | 0 | 0 | 0 |
 
-Halving the step moves NED by 0.0127 points at most and ned_unequal_pct by 0.0123 points at
+Halving the step moves NED by 0.0106 points at most and ned_unequal_pct by 0.0112 points at
 most, both at tt, under the bound of 0.02 points at both corners, so the 2 ps step stands for the
-inverter. As in `runs/convergence-energy-xor2.md`, most of the move is in the .measure route.
-NED by numpy, which the post script computes for ned_route_diff_pts but does not print, moves by
-0.0006 points at tt (1.3199 to 1.3193 %) and 0.0018 points at ss (1.4539 to 1.4557 %).
+inverter. Most of the move is in the .measure route. NED by numpy, which the post script computes
+for ned_route_diff_pts but does not print, moves by 0.0009 points at tt (0.3510 to 0.3501 %) and
+0.0014 points at ss (0.2609 to 0.2595 %). We read it with `build/h4/numpy_ned.py`, which calls
+`pivotrail.energy.analyse` on each run folder.
 
-One printed figure moves by more than 0.02 points. route_mismatch_pct falls by 0.0227 points at
-tt (0.0360 to 0.0133 %) and by 0.0192 points at ss, so the worst cycle's gap between the .measure
-and numpy energies is more than halved with the step. It stays under its limit of 0.1 % at both
-steps.
+One printed figure moves by more than 0.02 points. route_mismatch_pct falls by 0.0231 points at
+tt and by 0.0201 points at ss, so the worst cycle's gap between the .measure and numpy energies
+is more than halved with the step. It stays under its limit of 0.1 % at both steps.
 
 ## Runs
 
 The 1 ps runs used the scratch configuration `build/h4/conv-1ps.toml`, a copy of
 `signoff/core.toml` with the same include of `signoff/core.limits.toml` and the same library
-entries. It names the four 1 ps decks under the core benches' names and leaves out the access
-bench and the `[[rebuilt]]` and `[[cell]]` entries. Every run had one job and its own output
-folder, three runs shared the machine at a time, and the CPU time is user plus system time. The
-runs used the working tree with the core cells, their decks and the change to `energy.py` staged
-but not committed, and all four extracted the same netlist of pvr_tdpl_inv_1. We read NED by
-numpy from the four run folders with `pivotrail.energy.analyse`, through the scratch script
-`build/h4/numpy_ned.py`.
+entries, which names the 1 ps decks under the core benches' names. Every run had one job and its
+own output folder, the four ran at the same time on the 8-core machine, and wall and CPU are
+from `/usr/bin/time`.
 
 | run | command | wall (s) | CPU (s) |
 |---|---|---:|---:|
-| `h4-inv-tt` | `signoff sim signoff/core.toml energy_inv --corner tt -j 1 --out build/signoff/h4-inv-tt` | 9.3 | 9.4 |
-| `h4-1ps-inv-tt` | `signoff sim build/h4/conv-1ps.toml energy_inv --corner tt -j 1 --out build/signoff/h4-1ps-inv-tt` | 16.5 | 16.6 |
-| `h4-inv-ss` | `signoff sim signoff/core.toml energy_inv --corner ss -j 1 --out build/signoff/h4-inv-ss` | 10.0 | 10.5 |
-| `h4-1ps-inv-ss` | `signoff sim build/h4/conv-1ps.toml energy_inv --corner ss -j 1 --out build/signoff/h4-1ps-inv-ss` | 22.3 | 22.8 |
+| `h7-inv-tt` | `signoff sim signoff/core.toml energy_inv --corner tt -j 1 --out build/signoff/h7-inv-tt` | 13.2 | 13.2 |
+| `h7-1ps-inv-tt` | `signoff sim build/h4/conv-1ps.toml energy_inv --corner tt -j 1 --out build/signoff/h7-1ps-inv-tt` | 21.8 | 21.8 |
+| `h7-inv-ss` | `signoff sim signoff/core.toml energy_inv --corner ss -j 1 --out build/signoff/h7-inv-ss` | 13.1 | 13.1 |
+| `h7-1ps-inv-ss` | `signoff sim build/h4/conv-1ps.toml energy_inv --corner ss -j 1 --out build/signoff/h7-1ps-inv-ss` | 21.2 | 21.2 |

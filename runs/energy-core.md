@@ -37,21 +37,21 @@ Energies are in fJ, spreads in per cent, delays in ps.
 
 | figure | TDPL tt | SABL tt | TDPL ss | SABL ss |
 |---|---:|---:|---:|---:|
-| e_mean_fj | 43.28 | 21.11 | 35.32 | 17.03 |
-| e_min_fj | 42.99 | 21.03 | 35.06 | 16.95 |
-| e_max_fj | 43.57 | 21.21 | 35.58 | 17.12 |
-| ned_pct | 1.342 | 0.863 | 1.475 | 0.952 |
-| nsd_pct | 0.675 | 0.329 | 0.742 | 0.356 |
-| ned_unequal_pct | 1.467 | 69.56 | 1.573 | 69.84 |
-| spread_y_heavy_pct | 1.467 | 68.77 | 1.573 | 68.96 |
-| spread_y_n_heavy_pct | 1.175 | 69.56 | 1.345 | 69.84 |
-| e_mean_y_heavy_fj | 58.12 | 28.46 | 47.34 | 22.98 |
-| e_mean_y_n_heavy_fj | 58.07 | 28.36 | 47.30 | 22.89 |
-| delay_ps | 218.40 | 189.27 | 361.79 | 307.16 |
-| delay_y_heavy_ps | 270.29 | 255.02 | 437.26 | 411.09 |
-| delay_y_n_heavy_ps | 285.96 | 248.24 | 469.19 | 399.90 |
-| route_mismatch_pct | 0.0360 | 0.0479 | 0.0317 | 0.0431 |
-| ned_route_diff_pts | 0.0221 | 0.0274 | 0.0211 | 0.0249 |
+| e_mean_fj | 40.53 | 21.11 | 33.02 | 17.03 |
+| e_min_fj | 40.46 | 21.03 | 32.98 | 16.95 |
+| e_max_fj | 40.59 | 21.21 | 33.06 | 17.12 |
+| ned_pct | 0.330 | 0.863 | 0.239 | 0.952 |
+| nsd_pct | 0.164 | 0.329 | 0.117 | 0.356 |
+| ned_unequal_pct | 0.430 | 69.56 | 0.314 | 69.84 |
+| spread_y_heavy_pct | 0.206 | 68.77 | 0.145 | 68.96 |
+| spread_y_n_heavy_pct | 0.430 | 69.56 | 0.314 | 69.84 |
+| e_mean_y_heavy_fj | 55.28 | 28.46 | 44.97 | 22.98 |
+| e_mean_y_n_heavy_fj | 55.15 | 28.36 | 44.87 | 22.89 |
+| delay_ps | 196.45 | 189.27 | 321.32 | 307.16 |
+| delay_y_heavy_ps | 263.67 | 255.02 | 427.92 | 411.09 |
+| delay_y_n_heavy_ps | 259.90 | 248.24 | 423.12 | 399.90 |
+| route_mismatch_pct | 0.0366 | 0.0479 | 0.0327 | 0.0431 |
+| ned_route_diff_pts | 0.0216 | 0.0274 | 0.0216 | 0.0249 |
 | eval_errors | 0 | 0 | 0 | 0 |
 
 ### AND
@@ -100,23 +100,39 @@ Energies are in fJ, spreads in per cent, delays in ps.
 
 | gate | corner | TDPL ned_pct | SABL ned_pct | TDPL / SABL | TDPL ned_unequal_pct | SABL ned_unequal_pct | TDPL / SABL |
 |---|---|---:|---:|---:|---:|---:|---:|
-| INV | tt | 1.342 | 0.863 | 1.56 | 1.467 | 69.56 | 0.021 |
-| INV | ss | 1.475 | 0.952 | 1.55 | 1.573 | 69.84 | 0.023 |
+| INV | tt | 0.330 | 0.863 | 0.382 | 0.430 | 69.56 | 0.006 |
+| INV | ss | 0.239 | 0.952 | 0.251 | 0.314 | 69.84 | 0.005 |
 | AND | tt | 2.071 | 13.18 | 0.157 | 2.265 | 74.55 | 0.030 |
 | AND | ss | 2.236 | 13.63 | 0.164 | 2.401 | 75.30 | 0.032 |
 | XOR | tt | 0.915 | 8.311 | 0.110 | 0.907 | 70.29 | 0.013 |
 | XOR | ss | 0.863 | 8.711 | 0.099 | 0.817 | 70.57 | 0.012 |
 
-With unequal loads every TDPL gate spreads 30 to 80 times less than its SABL counterpart. A TDPL
+With unequal loads every TDPL gate spreads 30 to 160 times less than its SABL counterpart. A TDPL
 gate charges both outputs in every cycle, so 10 fF more on one rail adds the same energy to
 each cycle. A SABL gate charges only the output that fires, so the heavy rail adds about
 10 fF × VDD² (14.4 fJ at tt) to the cycles in which it fires and nothing to the others.
 
-With equal loads the TDPL AND and XOR gates spread 6 to 10 times less than the SABL ones, but
-the TDPL inverter spreads about 1.5 times more than the SABL inverter. Its schematic spreads
-0.02 %, so the 1.34 % comes from the layout. Its extracted netlist couples A to dyn_n with
-0.13 fF but A_N to dyn with only 0.03 fF, and EVAL to dyn_n with 0.25 fF against 0.06 fF to dyn.
-That imbalance is a likely cause, but we have not tested it.
+With equal loads the TDPL gates spread 2.6 to 10 times less than the SABL ones. The TDPL
+inverter got there only in its second layout. The first one, signed off in the two-core run of
+0ae01b1, spread 1.34 % at tt and 1.47 % at ss, 1.5 times the SABL inverter, although its
+schematic spreads 0.02 %. Its extracted netlist coupled EVAL to dyn_n with 0.25 fF against
+0.06 fF to dyn, and A to dyn_n with 0.13 fF against 0.03 fF from A_N to dyn. To find which of
+these mattered we edited copies of that netlist and ran the bench on each at tt
+(`python -m pivotrail.energy run build/h6/<copy>.spice pvr_tdpl_inv_1 --run-dir
+build/h6/run-<copy> --corner mos_tt`):
+
+| netlist of the first layout | ned_pct | ned_unequal_pct |
+|---|---:|---:|
+| as extracted | 1.342 | 1.467 |
+| EVAL to dyn_n set to EVAL to dyn (0.055 fF) | 0.030 | 0.178 |
+| A to dyn_n set to A_N to dyn (0.028 fF) | 1.137 | 1.262 |
+| both | 0.165 | 0.312 |
+
+The EVAL coupling alone accounted for nearly all of the spread. The committed layout therefore
+centres the footer and the EVAL pin on the precharge pair (footer one column to the right, EVAL
+pin over columns 8 to 12, DISCHARGE pin moved up one track to make room). Its NED is 0.33 % at
+tt and 0.24 % at ss, under the stretch bound of 0.5 %, and it draws 6 % less energy per cycle.
+Three other redraws did not route or left the EVAL pin with one access point.
 
 The SABL gates were drawn with the same placement as the TDPL gates and without balancing their
 rails, and their spread after extraction is mostly that imbalance. A SABL cycle recharges the
@@ -145,18 +161,22 @@ Before layout we ran the same four benches once on the hand-written schematics a
 
 ## Runs
 
-Both runs are stages of `taskset -c 0,1 bash .ci/run` on a clean clone of commit 0ae01b1, with an
-empty HOME (the two-core record in `runs/ci-cost.md`). Every figure of the Results section and
-of the comparison is from the post output of these runs, in `build/signoff/<config>/spec/<bench>/<corner>/post.log`. The
+The TDPL AND and XOR figures and the SABL figures come from the sign-off stages of
+`taskset -c 0,1 bash .ci/run` on a clean clone of commit 0ae01b1, with an empty HOME (the
+two-core record in `runs/ci-cost.md`). The TDPL inverter's figures come from
+`signoff run signoff/core.toml` on commit dbd8eac, which redrew the inverter and nothing else;
+its SABL figures are the same as those of 0ae01b1 to the last printed digit. Every figure of the
+Results section and of the comparison is from the post output of these runs, in `build/signoff/<config>/spec/<bench>/<corner>/post.log`. The
 capacitor sums are from the netlists that the core run extracted and simulated,
 `build/signoff/core/netlists/pvr_sabl_and2_1.spice` and `pvr_tdpl_inv_1.spice` of the same tree,
 and the per-cycle energies of the SABL AND gate from the `q_equal_*` charges in its tt
 `run.log`.
 
-| run | command | gates |
-|---|---|---|
-| signoff-central | `signoff run signoff/central.toml` | TDPL AND, TDPL XOR |
-| signoff-core | `signoff run signoff/core.toml` | TDPL INV, SABL INV, SABL AND, SABL XOR |
+| run | commit | command | gates |
+|---|---|---|---|
+| signoff-central | 0ae01b1 | `signoff run signoff/central.toml` | TDPL AND, TDPL XOR |
+| signoff-core | 0ae01b1 | `signoff run signoff/core.toml` | SABL INV, SABL AND, SABL XOR, and the first TDPL INV |
+| core | dbd8eac | `signoff run signoff/core.toml` | TDPL INV |
 
 The convergence of each new bench when the step is halved is in
 `runs/convergence-energy-inv.md` and the three `runs/convergence-energy-sabl-*.md` records.
