@@ -48,8 +48,10 @@ the 2 ps runs of the convergence records.
 
 Each is far under the cap of 7 core-minutes, because characterisation, and with it the arcs
 check, comes later. The inverter was timed in its first layout. Commit dbd8eac redrew it, and
-its bench then took 12.8 s at tt and 12.7 s at ss (`runs/convergence-energy-inv.md`, on eight
-cores with three other runs), about the same as before. The AND and XOR gates of the central configuration cost 4.7 and 6.4 with
+its bench then took 13.2 s of CPU at tt and 13.1 s at ss (`runs/convergence-energy-inv.md`,
+four runs at once on eight cores), against 9.4 and 10.5 s for the first layout with three runs
+at once. We did not rerun the two layouts under the same load, so part of that difference may be
+the machine's. The AND and XOR gates of the central configuration cost 4.7 and 6.4 with
 theirs, so the SABL gates should land near those figures once they are characterised.
 
 ## Two-core record of the central cells
