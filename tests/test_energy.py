@@ -549,6 +549,11 @@ def by_copy(value, default):
     return {copy: value or default for copy in COPIES}
 
 
+def rails(bit, low=0.0):
+    """The (Y, Y_N) pair of a cycle whose correct rail is high and whose other rail is at `low`."""
+    return (VDD, low) if bit else (low, VDD)
+
+
 def write_run(folder, charges=None, delays=None, levels=None, peaks=None, tops=None, dt=10e-12,
               cell="pvr_tdpl_and2_1", ports=PORTS):
     """Deck, log and waveforms of a run of an AND gate that signoff would leave.
@@ -616,8 +621,8 @@ def write_run(folder, charges=None, delays=None, levels=None, peaks=None, tops=N
         for cycle in range(1, cycles + 1):
             bit = expected[cycle - 1]
             given = levels[copy.name], peaks[copy.name]
-            pair = given[0][cycle - 1] if given[0] else ((VDD, 0.0) if bit else (0.0, VDD))
-            peak = given[1][cycle - 1] if given[1] else ((VDD, 0.003) if bit else (0.003, VDD))
+            pair = given[0][cycle - 1] if given[0] else rails(bit)
+            peak = given[1][cycle - 1] if given[1] else rails(bit, 0.003)
             for name, level, top in zip(("y", "y_n"), pair, peak):
                 log.append(f"lvl_{copy.output(name)}_{cycle} = {level!r}")
                 log.append(f"peak_{copy.output(name)}_{cycle} = {top!r} at= 1e-09")
@@ -713,7 +718,7 @@ def test_output_before_its_inputs_is_an_eval_error(tmp_path):
 def test_level_at_bound(tmp_path, offset, errors):
     bench = energy.cell_bench("pvr_tdpl_and2_1", PORTS)
     expected = protocol.expected_values(bench.subckt, bench.values[1:])
-    levels = [(VDD, 0.0) if bit else (0.0, VDD) for bit in expected]
+    levels = [rails(bit) for bit in expected]
     high = 0.9 * VDD + offset
     levels[-1] = (high, 0.0) if expected[-1] else (0.0, high)
     write_run(tmp_path, levels=levels)
@@ -723,8 +728,8 @@ def test_level_at_bound(tmp_path, offset, errors):
 def test_false_rail_peak_is_an_eval_error(tmp_path):
     bench = energy.cell_bench("pvr_tdpl_and2_1", PORTS)
     expected = protocol.expected_values(bench.subckt, bench.values[1:])
-    peaks = [(VDD, 0.003) if bit else (0.003, VDD) for bit in expected]
-    peaks[0] = (VDD, 0.1 * VDD) if expected[0] else (0.1 * VDD, VDD)
+    peaks = [rails(bit, 0.003) for bit in expected]
+    peaks[0] = rails(expected[0], 0.1 * VDD)
     write_run(tmp_path, peaks={"y_heavy": peaks})
     run = analyse(tmp_path)
     assert [copy.flags[0] for copy in run.copies] == [False, True, False]
@@ -892,7 +897,7 @@ def test_sabl_run(tmp_path):
 @pytest.mark.parametrize("offset, errors", [(1e-6, 0), (-1e-6, 1)])
 def test_sabl_correct_level_at_bound(tmp_path, offset, errors):
     expected = sabl_expected()
-    levels = [(VDD, 0.0) if bit else (0.0, VDD) for bit in expected]
+    levels = [rails(bit) for bit in expected]
     high = 0.9 * VDD + offset
     levels[6] = (high, 0.0) if expected[6] else (0.0, high)
     sabl_run(tmp_path, levels=levels)
@@ -903,17 +908,17 @@ def test_sabl_correct_level_at_bound(tmp_path, offset, errors):
 def test_sabl_false_level_at_bound(tmp_path, offset, errors):
     expected = sabl_expected()
     low = 0.1 * VDD + offset
-    levels = [(VDD, 0.0) if bit else (0.0, VDD) for bit in expected]
-    peaks = [(VDD, 0.003) if bit else (0.003, VDD) for bit in expected]
-    levels[-1] = peaks[-1] = (VDD, low) if expected[-1] else (low, VDD)
+    levels = [rails(bit) for bit in expected]
+    peaks = [rails(bit, 0.003) for bit in expected]
+    levels[-1] = peaks[-1] = rails(expected[-1], low)
     sabl_run(tmp_path, levels=levels, peaks=peaks)
     assert analyse(tmp_path).figures()["eval_errors"] == errors
 
 
 def test_sabl_false_pulse_ending_low(tmp_path):
     expected = sabl_expected()
-    peaks = [(VDD, 0.003) if bit else (0.003, VDD) for bit in expected]
-    peaks[0] = (VDD, 0.5) if expected[0] else (0.5, VDD)
+    peaks = [rails(bit, 0.003) for bit in expected]
+    peaks[0] = rails(expected[0], 0.5)
     sabl_run(tmp_path, peaks={"y_n_heavy": peaks})
     run = analyse(tmp_path)
     assert [copy.flags[0] for copy in run.copies] == [False, False, True]

@@ -634,9 +634,12 @@ class Bench:
         lines += [ic.replace(".ic ", ".nodeset ", 1) for ic in start] + [""]
         body = ["op"]
         for at in range(len(self.states)):
-            body += [f"let leak_{at} = -i(v{at}_vdd)", f"print leak_{at}"]
+            body += [f"let leak_{at} = -i(v{at}_vdd)", f"print leak_{at}", *self.leakage_prints(at)]
         lines += control(body)
         return "\n".join(lines)
+
+    def leakage_prints(self, at):
+        return []
 
 
 def pwl(levels, vdd):

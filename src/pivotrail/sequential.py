@@ -409,20 +409,10 @@ class SequentialBench(Bench):
         lines, order = self.histories.lines(self, folder)
         return renumbered(lines, order, [change.state for change in self.states])
 
-    def leakage_deck(self, folder, start):
-        """The DC operating point of each state, with its outputs, which must keep their levels."""
-        lines = self.header(folder, "leakage")
-        for at, change in enumerate(self.states):
-            sources = {pin: f"{change.before[pin] * self.corner.vdd:g}" for pin in self.pins}
-            lines += [f"* state {at}", *self.instance(at, sources, self.grid.loads[0]), ""]
-        lines += [ic.replace(".ic ", ".nodeset ", 1) for ic in start] + [""]
-        body = ["op"]
-        for at in range(len(self.states)):
-            body += [f"let leak_{at} = -i(v{at}_vdd)", f"print leak_{at}"]
-            for pin in self.outputs:
-                body += [f"let out_{at}_{pin.lower()} = v(s{at}_{pin.lower()})", f"print out_{at}_{pin.lower()}"]
-        lines += control(body)
-        return "\n".join(lines)
+    def leakage_prints(self, at):
+        # the outputs too, which must keep their levels in each state
+        return [line for pin in self.outputs
+                for line in (f"let out_{at}_{pin.lower()} = v(s{at}_{pin.lower()})", f"print out_{at}_{pin.lower()}")]
 
     def run(self, folder):
         start = self.start(folder)
