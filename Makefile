@@ -28,13 +28,13 @@ PYTHON = $(or $(shell python3.12 -c 'import sys; print(sys.executable)' 2>/dev/n
 export UV_PYTHON_DOWNLOADS := never
 export UV_NO_CACHE := 1
 
-.PHONY: all test venv build characterise block signoff unit pending clean
+.PHONY: all test venv build characterise block signoff compare unit pending clean
 
-all: venv build characterise block signoff
+all: venv build characterise block signoff compare
 
 # the pending list is printed even after a failed stage, and the failure is kept
 test: venv
-	$(MAKE) --no-print-directory build characterise block unit signoff; status=$$?; \
+	$(MAKE) --no-print-directory build characterise block unit signoff compare; status=$$?; \
 	$(MAKE) --no-print-directory pending || status=1; \
 	exit $$status
 
@@ -59,9 +59,10 @@ export PYTHONPATH := $(CURDIR)/src
 build:
 	$(STAGE) build .venv/bin/python -m pivotrail build
 
-# Liberty and Verilog views from the netlists that the sign-off tool extracts, every time
+# Liberty and Verilog views of both libraries from the netlists that the sign-off tool extracts,
+# every time
 characterise:
-	$(STAGE) extract signoff extract $(SIGNOFF_CONFIG) $(CENTRAL_CELLS)
+	$(STAGE) extract bash -c 'signoff extract $(SIGNOFF_CONFIG) $(CENTRAL_CELLS) && signoff extract $(CORE_CONFIG) $(CORE_CELLS)'
 	$(STAGE) characterise .venv/bin/python -m pivotrail characterise
 	$(STAGE) specify .venv/bin/python -m pivotrail specify
 
@@ -82,6 +83,11 @@ signoff:
 	$(STAGE) signoff-central signoff run $(SIGNOFF_CONFIG) || status=1; \
 	$(STAGE) signoff-core signoff run $(CORE_CONFIG) || status=1; \
 	exit $$status
+
+# TDPL against SABL from the values that both sign-off runs leave; a copy from a CI run is
+# committed as doc/comparison.rst
+compare:
+	$(STAGE) compare .venv/bin/python -m pivotrail compare --out build/comparison.rst
 
 unit:
 	$(STAGE) unit .venv/bin/python -m pytest -q tests

@@ -251,8 +251,35 @@ Findings of later work
        1.85 fJ measured) and says that these SABL figures are not the best SABL can do here. A
        balanced SABL layout, or the sizing loop run on the SABL gates, would give the fairer
        reference.
-     - ``runs/energy-core.md``, from the SABL benches of ``signoff/core.toml``.
-     - open, named with the ``ned_ratio`` goals in ``signoff/pending``
+     - ``runs/energy-core.md``, from the SABL benches of ``signoff/core.toml``;
+       ``doc/comparison.rst``, which says so beside its ratios.
+     - open, listed as ``plan:figure:sabl_balance`` in ``signoff/pending``
+   * - R21
+     - One Liberty file per corner for every characterised cell would put the core cells in the
+       corners of ``signoff/central.toml``, whose liberty, logic and arcs checks judge every cell of
+       the files they read. The core cells would then be signed off by both configurations, or
+       the central run would fail on cells it does not list.
+     - medium
+     - Two libraries, ``pivotrail`` for the central cells and ``pivotrail_core`` for the core
+       cells, each written by the same ``pivotrail characterise`` run and read by its own
+       configuration. Each configuration compares only its own Liberty and Verilog views in
+       ``[[rebuilt]]``.
+     - ``test_opensta_reads_liberty_without_warnings`` (the cell count of each library);
+       the rebuilt, liberty, logic and arcs checks of both sign-off runs.
+     - fixed
+   * - R22
+     - A SABL gate's inputs can arrive before CLK rises or while it is high, in any order. The
+       AND gate's false rail then fires on B when A_N came first (Y_N = CLK & (B_N | (A_N & B))),
+       an arc from B to Y_N that a walk with all inputs before CLK never times.
+     - medium
+     - The characteriser walks every value with every lead input and every count of rails before
+       CLK (20 cycles for a two-input gate), and ``signoff/core.toml`` gives the same walk as
+       ``vectors``. Every rail rising then times its own arc, and CLK rising times each input
+       state that fires an output.
+     - ``test_clock_sequence_brings_every_rail_before_and_after_clk``,
+       ``test_clock_arcs_start_from_every_valid_value``; the arcs items of the SABL gates in
+       ``signoff run signoff/core.toml``.
+     - fixed
 
 Cases of the second review
 --------------------------

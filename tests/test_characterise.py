@@ -17,7 +17,6 @@ from pivotrail.characterise import (
     LOADS,
     OUTPUTS,
     PINS,
-    RAILS,
     SLEW_RANGE,
     SLEWS,
     CharacteriseError,
@@ -30,27 +29,28 @@ CASES = Path(__file__).resolve().parent / "cases"
 LIBS = {name: ROOT / "views" / "lib" / f"{corner.library}.lib" for name, corner in CORNERS.items()}
 SCHEMATIC = ROOT / "cells" / "pvr_tdpl_and2_1" / "pvr_tdpl_and2_1.spice"
 AND2 = GATES["pvr_tdpl_and2_1"]
+TDPL = [name for name, gate in GATES.items() if not gate.clock]
+SABL = [name for name, gate in GATES.items() if gate.clock]
+
+
+def library_path(corner, cell):
+    return ROOT / "views" / "lib" / f"{CORNERS[corner].library_of(char.library_of(cell))}.lib"
 
 
 @pytest.fixture(scope="module")
 def libraries():
+    """{corner: {cell: library}} of the committed Liberty files."""
     from pivotrail import liberty
 
-    missing = [str(path.relative_to(ROOT)) for path in LIBS.values() if not path.is_file()]
+    paths = {(corner, name): library_path(corner, name) for corner in CORNERS for name in GATES}
+    missing = sorted({str(path.relative_to(ROOT)) for path in paths.values() if not path.is_file()})
     assert not missing, f"no committed Liberty at {', '.join(missing)}"
-    return {name: liberty.read(path) for name, path in LIBS.items()}
+    read = {path: liberty.read(path) for path in set(paths.values())}
+    return {corner: {name: read[paths[corner, name]] for name in GATES} for corner in CORNERS}
 
 
 def level(text, step):
     return char.evaluate(char.parse_expression(text), step.values)
-
-
-def valid_step(values, **controls):
-    """A step with AB = values on valid rails, EVAL and DISCHARGE low unless given."""
-    levels = dict.fromkeys(PINS, 0) | controls
-    for name, bit in zip(("A", "B"), values):
-        levels[name if bit else name + "_N"] = 1
-    return char.Step(tuple(levels[pin] for pin in PINS), True, 0)
 
 
 # grid and tables
@@ -206,11 +206,12 @@ def test_table_deck_runs_every_point():
 
 # the protocol sequence
 
-@pytest.mark.parametrize("name", GATES)
+@pytest.mark.parametrize("name", TDPL)
 def test_sequence_keeps_the_protocol(name):
-    steps = char.sequence(GATES[name])
+    gate = GATES[name]
+    steps = char.sequence(gate)
     for before, after in zip(steps, steps[1:]):
-        moved = [pin for pin in PINS if before[pin] != after[pin]]
+        moved = [pin for pin in gate.pins if before[pin] != after[pin]]
         if not after.protocol:
             assert moved == ["EVAL"] and not after["EVAL"] and not after["DISCHARGE"], \
                 "the only move off the protocol is EVAL falling while DISCHARGE is low"
@@ -219,16 +220,62 @@ def test_sequence_keeps_the_protocol(name):
             assert after["DISCHARGE"], "EVAL fell while DISCHARGE was low"
         if before["EVAL"] and after["EVAL"]:
             assert not (before["DISCHARGE"] and not after["DISCHARGE"]), "DISCHARGE fell while EVAL was high"
-            assert not any(before[rail] and not after[rail] for rail in RAILS), "a rail fell while EVAL was high"
+            assert not any(before[rail] and not after[rail] for rail in gate.rails), "a rail fell while EVAL was high"
         if before["DISCHARGE"] != after["DISCHARGE"] and before["EVAL"] != after["EVAL"]:
             pytest.fail("EVAL and DISCHARGE moved together")
     for step in steps:
         if step["EVAL"] and not step["DISCHARGE"]:
-            assert not (step["A"] and step["A_N"]) and not (step["B"] and step["B_N"])
-        assert level(char.LEGAL, step) == 1
+            assert not any(step[name] and step[name + "_N"] for name in gate.inputs)
+        assert level(gate.legal, step) == 1
 
 
-@pytest.mark.parametrize("name", GATES)
+def test_two_input_legal_is_the_gates():
+    assert AND2.legal == char.LEGAL and AND2.precharge == char.PRECHARGE
+
+
+@pytest.mark.parametrize("name", SABL)
+def test_clock_sequence_keeps_the_protocol(name):
+    gate = GATES[name]
+    steps = char.sequence(gate)
+    for before, after in zip(steps, steps[1:]):
+        moved = [pin for pin in gate.pins if before[pin] != after[pin]]
+        if before["CLK"] and after["CLK"]:
+            assert len(moved) == 1 and after[moved[0]], "an input fell, or two moved, while CLK was high"
+        if before["CLK"] != after["CLK"]:
+            assert moved == ["CLK"], "CLK moved with an input"
+    for step in steps:
+        assert level(gate.legal, step) == 1 and level(gate.precharge, step) == (not step["CLK"])
+
+
+@pytest.mark.parametrize("name", SABL)
+def test_clock_sequence_brings_every_rail_before_and_after_clk(name):
+    """Each valid rail arrives once before CLK rises and once after it, in every value."""
+    gate = GATES[name]
+    seen = set()
+    for change in char.changes(gate, char.sequence(gate)):
+        if len(change.moved) == 1 and change.moved[0] in gate.rails and change.after[change.moved[0]]:
+            seen.add((change.moved[0], change.before["CLK"]))
+    assert seen == {(rail, clock) for rail in gate.rails for clock in (0, 1)}
+
+
+@pytest.mark.parametrize("name", SABL)
+def test_clock_outputs_follow_the_clock(name):
+    gate = GATES[name]
+    for step in char.sequence(gate):
+        levels = char.outputs(gate, step)
+        if not step["CLK"]:
+            assert levels == {"Y": 0, "Y_N": 0}
+        elif all(step[name] or step[name + "_N"] for name in gate.inputs):
+            assert sorted(levels.values()) == [0, 1]
+
+
+@pytest.mark.parametrize("value, before", [((1,), 2), ((1,), -1), ((1, 0, 1), 1)])
+def test_clock_cycle_that_does_not_fit_fails(value, before):
+    with pytest.raises(CharacteriseError):
+        char.ClockCycle(value, "A", before).rails(("A",) if len(value) != 3 else ("A", "B"))
+
+
+@pytest.mark.parametrize("name", TDPL)
 def test_outputs_follow_the_protocol(name):
     gate = GATES[name]
     for step in char.sequence(gate):
@@ -261,21 +308,44 @@ def test_and_gate_arcs():
     }
 
 
-@pytest.mark.parametrize("name", GATES)
+def gate_step(gate, values, **controls):
+    """A step of this gate with its inputs at values on valid rails and the controls low unless given."""
+    levels = dict.fromkeys(gate.pins, 0) | controls
+    for name, bit in zip(gate.inputs, values):
+        levels[name if bit else name + "_N"] = 1
+    return char.Step(tuple(levels[pin] for pin in gate.pins), True, 0, pins=gate.pins)
+
+
+@pytest.mark.parametrize("name", TDPL)
 def test_recharge_arcs_start_from_every_fired_rail(name):
     gate = GATES[name]
     for pin in OUTPUTS:
         (arc,) = [arc for arc in char.arcs(gate) if (arc.related, arc.pin, arc.edge) == ("EVAL", pin, 0)]
         assert all(not change.protocol for change in arc.states)
-        fired = {valid_step(values, EVAL=1).levels for values in itertools.product((0, 1), repeat=2)
-                 if level(gate.functions[pin], valid_step(values, EVAL=1))}
+        fired = {gate_step(gate, values, EVAL=1).levels for values in itertools.product((0, 1), repeat=len(gate.inputs))
+                 if level(gate.functions[pin], gate_step(gate, values, EVAL=1))}
         assert {change.before.levels for change in arc.states} == fired
 
         # the when holds with DISCHARGE low in exactly the fired states, whatever EVAL is
-        for levels in itertools.product((0, 1), repeat=len(PINS)):
-            step = char.Step(levels, True, 0)
-            state = char.Step(tuple(1 if pin == "EVAL" else step[pin] for pin in PINS), True, 0)
+        for levels in itertools.product((0, 1), repeat=len(gate.pins)):
+            step = char.Step(levels, True, 0, pins=gate.pins)
+            state = char.Step(tuple(1 if pin == "EVAL" else step[pin] for pin in gate.pins), True, 0, pins=gate.pins)
             assert level(arc.when, step) == (state.levels in fired), step.values
+
+
+@pytest.mark.parametrize("name", SABL)
+def test_clock_arcs_start_from_every_valid_value(name):
+    """CLK rising times each valid value whose output fires, and CLK falling each output that fired."""
+    gate = GATES[name]
+    found = {(arc.pin, arc.edge): arc for arc in char.arcs(gate) if arc.related == "CLK"}
+    for pin in OUTPUTS:
+        fired = {gate_step(gate, values).levels for values in itertools.product((0, 1), repeat=len(gate.inputs))
+                 if level(gate.functions[pin], gate_step(gate, values, CLK=1))}
+        rising = {change.before.levels for change in found[pin, 1].states}
+        assert fired <= rising
+        evaluated = {gate_step(gate, values, CLK=1).levels for values in itertools.product((0, 1), repeat=len(gate.inputs))
+                     if level(gate.functions[pin], gate_step(gate, values, CLK=1))}
+        assert {change.before.levels for change in found[pin, 0].states} == evaluated
 
 
 def test_history_starts_after_an_emptying_discharge():
@@ -284,6 +354,16 @@ def test_history_starts_after_an_emptying_discharge():
         path = char.history(steps, change)
         assert path[0].cycle < change.before.cycle
         assert any(char.emptying(step) for step in path if step.cycle < change.before.cycle)
+
+
+@pytest.mark.parametrize("name", SABL)
+def test_clock_history_holds_the_previous_evaluation(name):
+    gate = GATES[name]
+    steps = char.sequence(gate)
+    for change in char.changes(gate, steps):
+        path = char.history(steps, change, gate)
+        assert path[0].cycle == change.before.cycle - 1 and path[-1] == change.before
+        assert any(step["CLK"] for step in path if step.cycle < change.before.cycle)
 
 
 @pytest.mark.parametrize("text", ["A & (B", "A & & B", "A B", "(A))"])
@@ -297,15 +377,27 @@ def test_leakage_states():
     assert len({change.before.levels for change in states}) == 4
 
 
+@pytest.mark.parametrize("name", SABL)
+def test_clock_leakage_states(name):
+    gate = GATES[name]
+    states = [change.before for change in char.leakage_states(gate, char.sequence(gate))]
+    assert [step["CLK"] for step in states] == [0, 1, 1]
+    assert [char.outputs(gate, step) for step in states] == [{"Y": 0, "Y_N": 0}, {"Y": 1, "Y_N": 0},
+                                                            {"Y": 0, "Y_N": 1}]
+
+
 # the sign-off settings
 
 @pytest.mark.parametrize("name", GATES)
 def test_signoff_walks_the_protocol_sequence(name):
-    config = tomllib.loads((ROOT / "signoff" / "central.toml").read_text())
-    entries = [entry for entry in config.get("cell", []) if entry.get("name") == name]
-    assert entries, f"signoff/central.toml has no [[cell]] of {name}; `pivotrail vectors` prints it"
-    wanted = tomllib.loads(char.vectors_toml(GATES[name]))["cell"][0]
-    for key in ("legal", "precharge", "vectors"):
+    entries = []
+    for config in ("central", "core"):
+        found = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
+        entries += [entry for entry in found.get("cell", []) if entry.get("name") == name]
+    assert len(entries) == 1, f"the sign-off configurations hold {len(entries)} [[cell]] of {name}; " \
+                              "`pivotrail vectors` prints it"
+    wanted = tomllib.loads(char.vectors_toml(GATES[name], f"build/verilog/{name}.v"))["cell"][0]
+    for key in ("verilog", "legal", "precharge", "vectors"):
         assert entries[0].get(key) == wanted[key], key
 
 
@@ -341,7 +433,7 @@ def describes(edges, output, related, edge, when):
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("name", GATES)
 def test_liberty_times_every_protocol_edge(libraries, corner, name):
-    arcs = timed_edges(libraries[corner], name)
+    arcs = timed_edges(libraries[corner][name], name)
     edges, recharges = sequence_edges(GATES[name]), sequence_edges(GATES[name], protocol=False)
     for moved, pin, edge, before in edges + recharges:
         timed = [when for output, related, when, _ in arcs[edge]
@@ -361,25 +453,28 @@ def test_liberty_times_every_protocol_edge(libraries, corner, name):
 @pytest.mark.parametrize("name", GATES)
 def test_only_the_recharge_arcs_leave_the_protocol(libraries, corner, name):
     edges = sequence_edges(GATES[name])
-    off = [(related, output, edge) for edge, found in timed_edges(libraries[corner], name).items()
+    off = [(related, output, edge) for edge, found in timed_edges(libraries[corner][name], name).items()
            for output, related, when, _ in found if not describes(edges, output, related, edge, when)]
-    assert sorted(off) == RECHARGE_ARCS
+    wanted = [] if GATES[name].clock else RECHARGE_ARCS
+    assert sorted(off) == wanted
     recharges = {(*moved, pin, edge) for moved, pin, edge, _ in sequence_edges(GATES[name], protocol=False)}
-    assert recharges == set(RECHARGE_ARCS)
+    assert recharges == set(wanted)
 
 
+@pytest.mark.parametrize("library", char.LIBRARIES)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_opensta_reads_liberty_without_warnings(tmp_path, corner):
+def test_opensta_reads_liberty_without_warnings(tmp_path, corner, library):
     sta = shutil.which("sta")
     assert sta, "OpenSTA (sta) is not on PATH"
     script = tmp_path / "read.tcl"
-    script.write_text(f'read_liberty {{{LIBS[corner]}}}\nputs "CELLS [llength [get_lib_cells */*]]"\n')
+    path = ROOT / "views" / "lib" / f"{CORNERS[corner].library_of(library)}.lib"
+    script.write_text(f'read_liberty {{{path}}}\nputs "CELLS [llength [get_lib_cells */*]]"\n')
     done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     said = done.stdout + done.stderr
     assert done.returncode == 0, said
     complaints = [line for line in said.splitlines() if re.search(r"warning|error", line, re.I)]
     assert not complaints, complaints
-    assert f"CELLS {len(char.known_cells())}" in said
+    assert f"CELLS {len(char.LIBRARIES[library])}" in said
 
 
 def assignments(path):
@@ -395,7 +490,7 @@ def test_verilog_model_agrees_with_the_functions(name, view):
     paths = {"cells": ROOT / "cells" / name / f"{name}.v", "views": ROOT / "views" / "verilog" / f"{name}.v"}
     model = assignments(paths[view])
     assert set(model) == set(OUTPUTS)
-    every = [char.Step(levels, True, 0) for levels in itertools.product((0, 1), repeat=len(PINS))]
+    every = [char.Step(levels, True, 0, pins=gate.pins) for levels in itertools.product((0, 1), repeat=len(gate.pins))]
     for step in every + char.sequence(gate):
         for pin in OUTPUTS:
             assert level(model[pin], step) == level(gate.functions[pin], step), (pin, step.values)
@@ -408,7 +503,7 @@ def test_specify_delays_are_the_nominal_table_entries(libraries, name):
     text = (ROOT / "views" / "verilog" / f"{name}.v").read_text()
     assert text.startswith("// Generated by `pivotrail specify`")
     paths = re.findall(r"\((\w+) => (\w+)\) = \(?([\d.]+)(?:, ([\d.]+))?\)?;", text)
-    wanted = verilog.path_delays(libraries["tt"], name)
+    wanted = verilog.path_delays(libraries["tt"][name], name)
     assert {(related, pin) for related, pin, *_ in paths} == set(wanted)
     for related, pin, first, second in paths:
         edges = wanted[related, pin]
@@ -447,9 +542,9 @@ def entry(library, name, kind, pin, related, slew):
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("name", GATES)
+@pytest.mark.parametrize("name", HAND)
 def test_hand_deck_agrees_with_liberty(libraries, name):
-    library, hand = libraries["tt"], run_hand_deck(name)
+    library, hand = libraries["tt"][name], run_hand_deck(name)
 
     # delays and slew (ns), to 2 % or 2 ps
     pairs = [
@@ -474,3 +569,48 @@ def test_hand_deck_agrees_with_liberty(libraries, name):
     assert entry(library, name, "rise_power", "Y_N", "DISCHARGE", 0.03) == pytest.approx(rising, rel=0.03)
     shared = sum(entry(library, name, "fall_power", pin, "DISCHARGE", 0.03) for pin in OUTPUTS)
     assert shared == pytest.approx((energy("fall") + energy("held")) / 2, rel=0.03)
+
+
+# a second simulation of a SABL gate, written by hand
+
+SABL_HAND = CASES / "char-sabl-and2-tt.cir"
+SABL_HAND_CELL = "pvr_sabl_and2_1"
+SABL_HAND_NAMES = ["delay_clk_y_rise", "slew_y", "delay_clk_y_fall", "delay_a_y"]
+
+
+def sabl_entry(library, kind, pin, related, levels):
+    """The entry at 60 ps and the hand load of the one arc whose when holds for these levels."""
+    from pivotrail import liberty
+
+    found = [table for output, source, when, table in liberty.tables(library, SABL_HAND_CELL, kind)
+             if (output, source) == (pin, related) and char.evaluate(char.parse_expression(when), levels)]
+    assert len(found) == 1, f"{len(found)} {kind} tables of {related} to {pin} hold for {levels}"
+    return found[0].at(0.06, HAND_LOAD)
+
+
+@pytest.mark.slow
+def test_sabl_hand_deck_agrees_with_liberty():
+    from pivotrail import liberty
+
+    path = ROOT / "views" / "lib" / f"{CORNERS['tt'].library_of(char.library_of(SABL_HAND_CELL))}.lib"
+    assert path.is_file(), f"no committed Liberty at {path.relative_to(ROOT)}"
+    library = liberty.read(path)
+
+    folder = ROOT / "build" / "char" / "hand"
+    folder.mkdir(parents=True, exist_ok=True)
+    log = char.run_ngspice(folder, SABL_HAND.stem, SABL_HAND.read_text())
+    hand = char.parse_values(log, SABL_HAND_NAMES)
+
+    # CLK with both valid rails in place, and A arriving last while CLK is high
+    valid = {"A": 1, "A_N": 0, "B": 1, "B_N": 0}
+    waiting = {"A_N": 0, "B": 1, "B_N": 0, "CLK": 1}
+
+    # delays and slew (ns), to 2 % or 2 ps
+    pairs = [
+        (sabl_entry(library, "cell_rise", "Y", "CLK", valid), hand["delay_clk_y_rise"] * 1e9),
+        (sabl_entry(library, "rise_transition", "Y", "CLK", valid), hand["slew_y"] * 1e9),
+        (sabl_entry(library, "cell_fall", "Y", "CLK", valid), hand["delay_clk_y_fall"] * 1e9),
+        (sabl_entry(library, "cell_rise", "Y", "A", waiting), hand["delay_a_y"] * 1e9),
+    ]
+    for table, simulated in pairs:
+        assert abs(table - simulated) <= max(0.02 * simulated, 0.002), (table, simulated)

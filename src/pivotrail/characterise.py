@@ -1,8 +1,9 @@
 """Timing, energy, pin capacitance and leakage of the characterised cells from ngspice, for the
-Liberty views. The TDPL gates and their protocol are set up here, the sequential cells in the
-sequential module."""
+Liberty views. The TDPL and SABL gates and their protocols are set up here, the sequential cells
+in the sequential module."""
 
 import argparse
+import itertools
 import os
 import re
 import resource
@@ -23,6 +24,7 @@ from .protocol import NUMBER, PDK, read_ports
 ROOT = Path.cwd()
 BUILD = ROOT / "build"
 
+# the pins of a two-input TDPL gate
 PINS = ("A", "A_N", "B", "B_N", "EVAL", "DISCHARGE")
 OUTPUTS = ("Y", "Y_N")
 RAILS = ("A", "A_N", "B", "B_N")
@@ -41,13 +43,31 @@ class Corner:
 
     @property
     def library(self):
-        return f"pivotrail_{self.name}_{self.vdd:.2f}V_{self.temp:g}C".replace(".", "p")
+        return self.library_of("pivotrail")
+
+    def library_of(self, name):
+        """The name of library `name` at this corner, which is also its file's stem."""
+        return f"{name}_{self.name}_{self.vdd:.2f}V_{self.temp:g}C".replace(".", "p")
 
 
 CORNERS = {
     "tt": Corner("tt", "mos_tt", 1.20, 25.0),
     "ss": Corner("ss", "mos_ss", 1.08, 125.0),
 }
+
+# the cells of each library, as the sign-off configurations divide them
+LIBRARIES = {
+    "pivotrail": ("pvr_tdpl_and2_1", "pvr_tdpl_xor2_1", "pvr_cel2_1", "pvr_phase3_1"),
+    "pivotrail_core": ("pvr_tdpl_inv_1", "pvr_sabl_inv_1", "pvr_sabl_and2_1", "pvr_sabl_xor2_1"),
+}
+
+
+def library_of(cell):
+    found = [name for name, cells in LIBRARIES.items() if cell in cells]
+    if len(found) != 1:
+        raise CharacteriseError(f"{cell} belongs to {len(found)} libraries")
+    return found[0]
+
 
 # table index: 20-80 % input slew (ns) and output load (pF)
 SLEWS = (0.01, 0.03, 0.06, 0.12, 0.24)
@@ -155,13 +175,24 @@ def evaluate(tree, levels):
 
 # cells and their protocol sequences
 
+def valid_rails(inputs, value, first):
+    """The valid rail of each input for this value, the one of input `first` leading."""
+    if len(value) != len(inputs):
+        raise CharacteriseError(f"the value {value} does not fit the inputs {' '.join(inputs)}")
+    if first not in inputs:
+        raise CharacteriseError(f"a cycle must name one of {' '.join(inputs)} first, not {first}")
+    valid = [name if bit else name + "_N" for name, bit in zip(inputs, value)]
+    lead = inputs.index(first)
+    return [valid[lead]] + valid[:lead] + valid[lead + 1:]
+
+
 @dataclass(frozen=True)
 class Cycle:
-    """One data cycle: the value of AB, whether the rails arrive before EVAL (early) or after it
-    (late), the order of the two valid rails, and whether all rails are still high when DISCHARGE
-    falls. A recharge cycle leaves the protocol. EVAL falls straight after the evaluation, while
-    DISCHARGE is still low, and the cycle that follows, if any, starts with the rails' return to
-    the spacer."""
+    """One TDPL data cycle: the value of the inputs, whether the rails arrive before EVAL (early)
+    or after it (late), the input whose valid rail arrives first, and whether all rails are still
+    high when DISCHARGE falls. A recharge cycle leaves the protocol. EVAL falls straight after the
+    evaluation, while DISCHARGE is still low, and the cycle that follows, if any, starts with the
+    rails' return to the spacer."""
 
     value: tuple
     early: bool
@@ -169,19 +200,73 @@ class Cycle:
     held: bool = False
     recharge: bool = False
 
-    @property
-    def rails(self):
-        valid = [name if bit else name + "_N" for name, bit in zip(("A", "B"), self.value)]
-        if not self.first.startswith(("A", "B")):
-            raise CharacteriseError(f"cycle {self} must name A or B first")
-        return valid if self.first.startswith("A") else valid[::-1]
+    def rails(self, inputs=("A", "B")):
+        return valid_rails(inputs, self.value, self.first)
+
+
+@dataclass(frozen=True)
+class ClockCycle:
+    """One SABL data cycle: the value of the inputs, the input whose valid rail arrives first, and
+    how many valid rails arrive before CLK rises. The rest arrive while CLK is high. CLK falls
+    after the evaluation, and the rails return to the spacer after it."""
+
+    value: tuple
+    first: str
+    before: int
+
+    def rails(self, inputs):
+        if not 0 <= self.before <= len(inputs):
+            raise CharacteriseError(f"{self.before} rails cannot arrive before CLK in a cycle of "
+                                    f"{len(inputs)} inputs")
+        return valid_rails(inputs, self.value, self.first)
 
 
 @dataclass(frozen=True)
 class Gate:
+    """A dual-rail gate: each input is a rail pair X, X_N. A TDPL gate has the controls EVAL and
+    DISCHARGE, a SABL gate the clock CLK."""
+
     name: str
     functions: dict
     cycles: tuple
+    inputs: tuple = ("A", "B")
+    clock: str = None
+    outputs: tuple = OUTPUTS
+
+    @property
+    def rails(self):
+        return tuple(rail for name in self.inputs for rail in (name, name + "_N"))
+
+    @property
+    def controls(self):
+        return (self.clock,) if self.clock else ("EVAL", "DISCHARGE")
+
+    @property
+    def pins(self):
+        return self.rails + self.controls
+
+    @property
+    def legal(self):
+        """The sign-off tool's own walk through the inputs keeps to these. A TDPL pair's rails are
+        both high only while DISCHARGE is high or EVAL is low, and a SABL pair's never."""
+        spacer = " & ".join(f"!({name} & {name}_N)" for name in self.inputs)
+        return spacer if self.clock else f"DISCHARGE | !EVAL | {spacer}"
+
+    @property
+    def precharge(self):
+        return f"!{self.clock}" if self.clock else "!EVAL"
+
+
+def clock_cycles(inputs):
+    """Every value with every lead input and every count of rails before CLK. Where all rails
+    arrive before CLK, or the gate has one input, the lead input changes no state that is timed,
+    so the first input leads."""
+    cycles = []
+    for value in itertools.product((0, 1), repeat=len(inputs)):
+        for before in range(len(inputs) + 1):
+            leads = inputs if before < len(inputs) else inputs[:1]
+            cycles += [ClockCycle(value, first, before) for first in leads]
+    return tuple(cycles)
 
 
 # The AND gate's false-rail network is B_N | (A_N & B), so a lone A_N must never arrive while B is
@@ -235,7 +320,34 @@ GATES = {
             Cycle((1, 1), True, "B", recharge=True),
         ),
     ),
+    "pvr_tdpl_inv_1": Gate(
+        "pvr_tdpl_inv_1",
+        {"Y": "DISCHARGE | (EVAL & A_N)", "Y_N": "DISCHARGE | (EVAL & A)"},
+        (
+            Cycle((1,), False, "A"),
+            Cycle((1,), False, "A"),
+            Cycle((0,), False, "A"),
+            Cycle((1,), False, "A", held=True),
+            Cycle((0,), True, "A"),
+            Cycle((1,), True, "A"),
+            Cycle((0,), True, "A", recharge=True),
+            Cycle((1,), True, "A", recharge=True),
+        ),
+        inputs=("A",),
+    ),
 }
+
+# The SABL gates' outputs are low while CLK is low and follow the pull-down network while it is
+# high. The AND gate's false rail is B_N | (A_N & B), so a lone A_N waits for B. The first cycle,
+# which only warms the gate up, repeats the last one.
+SABL = {
+    "pvr_sabl_inv_1": ({"Y": "CLK & A_N", "Y_N": "CLK & A"}, ("A",)),
+    "pvr_sabl_and2_1": ({"Y": "CLK & A & B", "Y_N": "CLK & (B_N | (A_N & B))"}, ("A", "B")),
+    "pvr_sabl_xor2_1": ({"Y": "CLK & ((A & B_N) | (A_N & B))", "Y_N": "CLK & ((A & B) | (A_N & B_N))"}, ("A", "B")),
+}
+for name, (functions, inputs) in SABL.items():
+    every = clock_cycles(inputs)
+    GATES[name] = Gate(name, functions, every[-1:] + every, inputs, clock="CLK")
 
 
 @dataclass(frozen=True)
@@ -244,56 +356,84 @@ class Step:
     judged: bool
     cycle: int
     protocol: bool = True  # False where the move into this step leaves the protocol
+    pins: tuple = PINS
 
     def __getitem__(self, pin):
-        return self.levels[PINS.index(pin)]
+        return self.levels[self.pins.index(pin)]
 
     @property
     def values(self):
-        return dict(zip(PINS, self.levels))
+        return dict(zip(self.pins, self.levels))
 
 
 # The sign-off tool walks the same sequence as its vectors, and each arc's when lists exactly the
 # states before the arc's edges in it, so the tool and the characteriser time the same side states.
 def sequence(gate):
-    """The vectors of a gate. The first cycle only warms the cell up and is not judged.
+    """The vectors of a gate. The first cycle only warms the cell up and is not judged."""
+    return clock_sequence(gate) if gate.clock else phase_sequence(gate)
 
-    A cycle starts at its charge step, where DISCHARGE falls, and the sequence ends with the
-    charge step that follows its last cycle. A recharge cycle is already in that state when EVAL
-    has fallen, so the cycle after it starts by returning the rails to the spacer.
-    """
-    levels = dict.fromkeys(PINS, 0)
+
+def recorder(gate):
+    levels = dict.fromkeys(gate.pins, 0)
     steps = []
 
     def put(cycle, protocol=True, **changes):
         levels.update(changes)
-        steps.append(Step(tuple(levels[pin] for pin in PINS), cycle > 0, cycle, protocol))
+        steps.append(Step(tuple(levels[pin] for pin in gate.pins), cycle > 0, cycle, protocol, gate.pins))
 
+    return levels, steps, put
+
+
+def phase_sequence(gate):
+    """A TDPL gate's cycles. A cycle starts at its charge step, where DISCHARGE falls, and the
+    sequence ends with the charge step that follows its last cycle. A recharge cycle is already in
+    that state when EVAL has fallen, so the cycle after it starts by returning the rails to the
+    spacer."""
+    levels, steps, put = recorder(gate)
+    rails = gate.rails
     put(0)
     for number, cycle in enumerate(gate.cycles):
         if number and levels["DISCHARGE"]:
             put(number, DISCHARGE=0)
-        if any(levels[rail] for rail in RAILS):
-            put(number, **dict.fromkeys(RAILS, 0))
-        first, second = cycle.rails
+        if any(levels[rail] for rail in rails):
+            put(number, **dict.fromkeys(rails, 0))
+        valid = cycle.rails(gate.inputs)
         if cycle.early:
-            put(number, **{first: 1})
-            put(number, **{second: 1})
+            for rail in valid:
+                put(number, **{rail: 1})
             put(number, EVAL=1)
         else:
             put(number, EVAL=1)
-            put(number, **{first: 1})
-            put(number, **{second: 1})
+            for rail in valid:
+                put(number, **{rail: 1})
         if cycle.recharge:
             put(number, protocol=False, EVAL=0)
             continue
         put(number, DISCHARGE=1)
-        put(number, **dict.fromkeys(RAILS, 1))
+        put(number, **dict.fromkeys(rails, 1))
         put(number, EVAL=0)
         if not cycle.held:
-            put(number, **dict.fromkeys(RAILS, 0))
+            put(number, **dict.fromkeys(rails, 0))
     if levels["DISCHARGE"]:
         put(len(gate.cycles), DISCHARGE=0)
+    return steps
+
+
+def clock_sequence(gate):
+    """A SABL gate's cycles. Each starts from the spacer with CLK low and ends when CLK has fallen
+    and the rails have returned to the spacer."""
+    levels, steps, put = recorder(gate)
+    clock = gate.clock
+    put(0)
+    for number, cycle in enumerate(gate.cycles):
+        valid = cycle.rails(gate.inputs)
+        for rail in valid[:cycle.before]:
+            put(number, **{rail: 1})
+        put(number, **{clock: 1})
+        for rail in valid[cycle.before:]:
+            put(number, **{rail: 1})
+        put(number, **{clock: 0})
+        put(number, **dict.fromkeys(gate.rails, 0))
     return steps
 
 
@@ -313,7 +453,7 @@ class Change:
     levels: tuple  # output levels before and after, as ({pin: level}, {pin: level})
 
     def switched(self):
-        return [pin for pin in OUTPUTS if self.levels[0][pin] != self.levels[1][pin]]
+        return [pin for pin in self.levels[0] if self.levels[0][pin] != self.levels[1][pin]]
 
     @property
     def protocol(self):
@@ -328,7 +468,7 @@ def changes(gate, steps):
         if not before.judged or (before.levels, after.levels) in seen:
             continue
         seen.add((before.levels, after.levels))
-        moved = tuple(pin for pin in PINS if before[pin] != after[pin])
+        moved = tuple(pin for pin in gate.pins if before[pin] != after[pin])
         found.append(Change(index, before, after, moved, (outputs(gate, before), outputs(gate, after))))
     return found
 
@@ -351,9 +491,10 @@ def literal(pin, level):
     return pin if level else "!" + pin
 
 
-def when_of(states, related, pins=PINS):
+def when_of(states, related, pins=None):
     """The side states as a sum of products over every pin but the related one, with the literals
     that all products share written once in front."""
+    pins = pins or states[0].pins
     terms = []
     for state in states:
         term = tuple(literal(pin, state[pin]) for pin in pins if pin != related)
@@ -382,57 +523,79 @@ def arcs(gate, steps=None):
                                         f"{'falls' if edge else 'rises'} at step {change.index}, "
                                         "which a positive-unate arc cannot describe")
             found.setdefault((pin, related, edge), Arc(pin, related, edge)).states.append(change)
-    return sorted(found.values(), key=lambda arc: (OUTPUTS.index(arc.pin), PINS.index(arc.related), -arc.edge))
+    return sorted(found.values(), key=lambda arc: (gate.outputs.index(arc.pin), gate.pins.index(arc.related), -arc.edge))
 
 
-def emptying(step):
+def emptying(step, rails=RAILS):
     """A discharge step with every rail high, which empties the pull-down network."""
-    return step["EVAL"] and step["DISCHARGE"] and all(step[rail] for rail in RAILS)
+    return step["EVAL"] and step["DISCHARGE"] and all(step[rail] for rail in rails)
 
 
-def history(steps, change):
-    """The vectors from the start of the last earlier cycle that empties the pull-down network up
-    to the change's state before. That is the cycle before the change's, unless recharge cycles
-    lie between them."""
+def history(steps, change, gate=None):
+    """The vectors from the start of an earlier cycle up to the change's state before. For a TDPL
+    gate that is the last cycle that empties the pull-down network, which is the cycle before the
+    change's unless recharge cycles lie between them. A SABL gate's network is emptied in every
+    evaluation, so its history starts with the cycle before the change's."""
     cycle = change.before.cycle
-    emptied = [step.cycle for step in steps[:change.index] if step.cycle < cycle and emptying(step)]
-    start = next(index for index, step in enumerate(steps) if step.cycle == max(emptied, default=0))
+    if gate is not None and gate.clock:
+        start_cycle = max(cycle - 1, 0)
+    else:
+        rails = gate.rails if gate is not None else RAILS
+        emptied = [step.cycle for step in steps[:change.index] if step.cycle < cycle and emptying(step, rails)]
+        start_cycle = max(emptied, default=0)
+    start = next(index for index, step in enumerate(steps) if step.cycle == start_cycle)
     return steps[start:change.index]
 
 
-# The sign-off tool's own walk through the inputs keeps to these: a pair's rails are both high only
-# while DISCHARGE is high or EVAL is low, and no input falls while EVAL is high.
+# the legal inputs and precharge condition of a two-input TDPL gate
 LEGAL = "DISCHARGE | !EVAL | !(A & A_N) & !(B & B_N)"
 PRECHARGE = "!EVAL"
 
 
-def vectors_toml(gate):
+def vectors_toml(gate, verilog=None):
     """The [[cell]] settings that let the sign-off tool walk the protocol sequence."""
     rows = []
     for step in sequence(gate):
-        words = " ".join(f"{pin}={step[pin]}" for pin in PINS)
+        words = " ".join(f"{pin}={step[pin]}" for pin in gate.pins)
         rows.append(f'  "{"" if step.judged else "? "}{words}",')
     return "\n".join([
         "[[cell]]",
         f'name = "{gate.name}"',
-        f'legal = "{LEGAL}"',
-        f'precharge = "{PRECHARGE}"',
+        *([f'verilog = "{verilog}"'] if verilog else []),
+        f'legal = "{gate.legal}"',
+        f'precharge = "{gate.precharge}"',
         "vectors = [",
         *rows,
         "]",
     ])
 
 
-# leakage states: charge with spacer inputs, evaluated, discharge with every rail high, release
-def leakage_states(gate, steps):
+def leakage_tests(gate, steps):
+    """Tests of the resting states whose leakage is given. A TDPL gate: charge with spacer inputs,
+    evaluated, discharge with every rail high, release. A SABL gate: precharge with spacer inputs,
+    and evaluated to each output."""
+    rails = gate.rails
+    if gate.clock:
+        clock = gate.clock
+
+        def evaluated(pin):
+            return lambda step: step[clock] and outputs(gate, step)[pin] and all(
+                step[name] or step[name + "_N"] for name in gate.inputs)
+
+        return [lambda step: not step[clock] and not any(step[rail] for rail in rails),
+                evaluated("Y"), evaluated("Y_N")]
     evaluated = next(change for change in changes(gate, steps)
                      if change.moved == ("DISCHARGE",) and change.after["DISCHARGE"] and "Y" not in change.switched())
-    wanted = [
-        lambda step: not step["EVAL"] and not step["DISCHARGE"] and not any(step[rail] for rail in RAILS),
+    return [
+        lambda step: not step["EVAL"] and not step["DISCHARGE"] and not any(step[rail] for rail in rails),
         lambda step: step.levels == evaluated.before.levels,
-        lambda step: step["EVAL"] and step["DISCHARGE"] and all(step[rail] for rail in RAILS),
-        lambda step: not step["EVAL"] and step["DISCHARGE"] and not any(step[rail] for rail in RAILS),
+        lambda step: step["EVAL"] and step["DISCHARGE"] and all(step[rail] for rail in rails),
+        lambda step: not step["EVAL"] and step["DISCHARGE"] and not any(step[rail] for rail in rails),
     ]
+
+
+def leakage_states(gate, steps):
+    wanted = leakage_tests(gate, steps)
     found = []
     for test in wanted:
         change = next((change for change in changes(gate, steps) if test(change.before)), None)
@@ -493,10 +656,16 @@ class Bench:
     event: tuple = None  # (related pin, edge), None for leakage
     grid: Grid = field(default_factory=Grid)
 
-    pins = PINS
-    outputs = OUTPUTS
     options = OPTIONS
     history_tmax = HISTORY_TMAX
+
+    @property
+    def pins(self):
+        return self.gate.pins
+
+    @property
+    def outputs(self):
+        return self.gate.outputs
 
     @property
     def stem(self):
@@ -508,7 +677,8 @@ class Bench:
 
     def paths(self):
         """The input levels of each step of each state's history."""
-        return [[step.values for step in history(sequence(self.gate), change)] for change in self.states]
+        steps = sequence(self.gate)
+        return [[step.values for step in history(steps, change, self.gate)] for change in self.states]
 
     def stop(self, slew, load):
         return stop_time(self.corner, slew, load)
@@ -960,7 +1130,7 @@ def benches(gate, corner, netlist, grid=None):
 
 
 def gate_result(gate, corner, area, mine):
-    """A TDPL gate's result from its benches and their figures."""
+    """A TDPL or SABL gate's result from its benches and their figures."""
     arc_list, capacitance, leakage = [], {}, []
     for bench, found in mine:
         if bench.event is None:
@@ -972,7 +1142,7 @@ def gate_result(gate, corner, area, mine):
         farads = pin_charge(bench, found, *point) / corner.vdd
         capacitance.setdefault(bench.event[0], []).append(farads * 1e12)
     capacitance = {pin: sum(values) / len(values) for pin, values in capacitance.items()}
-    missing = [pin for pin in PINS if pin not in capacitance]
+    missing = [pin for pin in gate.pins if pin not in capacitance]
     if missing:
         raise CharacteriseError(f"{gate.name}: no event moves {', '.join(missing)}, so it has no capacitance")
     return CellResult(gate, corner, area, arc_list, capacitance, leakage)
@@ -1031,8 +1201,8 @@ def cost(bench):
 def main(argv=None, prog="python -m pivotrail.characterise"):
     from . import liberty
 
-    parser = argparse.ArgumentParser(prog=prog, description="Characterise the TDPL gates and the sequential "
-                                     "cells in ngspice and write one Liberty library per corner.")
+    parser = argparse.ArgumentParser(prog=prog, description="Characterise the TDPL and SABL gates and the "
+                                     "sequential cells in ngspice and write one Liberty file per library and corner.")
     parser.add_argument("cells", nargs="*", help=f"default: {' '.join(known_cells())}")
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS),
                         help="repeat for several; default: every corner")
@@ -1045,6 +1215,10 @@ def main(argv=None, prog="python -m pivotrail.characterise"):
 
     command = " ".join([prog, shlex.join(sys.argv[1:] if argv is None else argv)]).strip()
     names = args.cells or known_cells()
+    try:
+        libraries = {name: library_of(name) for name in names}
+    except CharacteriseError as error:
+        parser.error(str(error))
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name in args.corner or list(CORNERS):
@@ -1058,11 +1232,16 @@ def main(argv=None, prog="python -m pivotrail.characterise"):
             print(f"{prog}: {corner.name}: {error}", file=sys.stderr)
             return 1
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        path = out / f"{corner.library}.lib"
-        path.write_text(liberty.library_text(results, corner, command))
         cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        print(f"{corner.name}: wrote {path} with {len(results)} cells, "
-              f"{time.time() - wall:.1f} s wall, {cpu:.1f} s ngspice CPU, {args.workers} workers")
+        print(f"{corner.name}: {len(results)} cells, {time.time() - wall:.1f} s wall, {cpu:.1f} s ngspice CPU, "
+              f"{args.workers} workers")
+        for library in LIBRARIES:
+            mine = [result for cell, result in zip(names, results) if libraries[cell] == library]
+            if not mine:
+                continue
+            path = out / f"{corner.library_of(library)}.lib"
+            path.write_text(liberty.library_text(mine, corner, command, name=library))
+            print(f"  wrote {path} with {len(mine)} cells")
         for cell in names:
             print(f"  {cell}: {CPU[cell]:.1f} s ngspice CPU, {WALL[cell]:.1f} s ngspice wall")
     return 0

@@ -10,7 +10,7 @@ from . import generator, template
 ROOT = generator.ROOT
 BUILD = ROOT / "build"
 
-HANDED_ON = ("access", "placement", "protocol", "energy-deck", "characterise", "specify")
+HANDED_ON = ("access", "placement", "protocol", "energy-deck", "characterise", "specify", "compare")
 
 
 def cell_names():
@@ -67,6 +67,8 @@ def main(argv=None):
     characterising.add_argument("rest", nargs=argparse.REMAINDER)
     specifying = commands.add_parser("specify", help="Verilog views with specify delays from the tt Liberty")
     specifying.add_argument("rest", nargs=argparse.REMAINDER)
+    comparing = commands.add_parser("compare", help="doc/comparison.rst from the energy values of the sign-off runs")
+    comparing.add_argument("rest", nargs=argparse.REMAINDER)
     walking = commands.add_parser("vectors", help="the sign-off [[cell]] entries that walk each cell's protocol")
     walking.add_argument("cells", nargs="*", help="default: every characterised cell")
 
@@ -103,12 +105,15 @@ def main(argv=None):
     elif arguments.command == "specify":
         from . import verilog
         return verilog.main(arguments.rest, prog="pivotrail specify")
+    elif arguments.command == "compare":
+        from . import compare
+        return compare.main(arguments.rest, prog="pivotrail compare")
     elif arguments.command == "vectors":
         from . import characterise
         unknown = [name for name in arguments.cells if name not in characterise.GATES]
         if unknown:
             parser.error(f"no protocol is known for {', '.join(unknown)}")
-        print("\n\n".join(characterise.vectors_toml(characterise.GATES[name])
+        print("\n\n".join(characterise.vectors_toml(characterise.GATES[name], f"build/verilog/{name}.v")
                           for name in arguments.cells or characterise.GATES))
     return 0
 

@@ -6,7 +6,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from .characterise import BUILD, CORNERS, GATES, OUTPUTS, PINS, ROOT, CharacteriseError
+from .characterise import BUILD, CORNERS, GATES, OUTPUTS, PINS, ROOT, CharacteriseError, library_of
 from .sequential import CELLS
 
 # The nominal point is one TDPL input pin and 5 um of wire (2.6 fF), driven by a 60 ps edge, which
@@ -132,7 +132,8 @@ def view_text(library, name, command):
 
     model = ROOT / "cells" / name / f"{name}.v"
     if name in GATES:
-        return module_text(model, path_delays(library, name), command)
+        gate = GATES[name]
+        return module_text(model, path_delays(library, name), command, gate.pins, gate.outputs)
     cell = CELLS[name]
     return module_text(model, path_delays(library, name, load=cell.nominal_load), command, cell.inputs,
                        cell.outputs, liberty.timing_types(library, name), timing_checks(library, name),
@@ -146,24 +147,29 @@ def main(argv=None, prog="python -m pivotrail.verilog"):
     parser = argparse.ArgumentParser(prog=prog, description="Write Verilog views with specify "
                                      "delays and timing checks from the tt Liberty.")
     parser.add_argument("cells", nargs="*", help=f"default: {' '.join(every)}")
-    parser.add_argument("--lib", default=str(BUILD / "lib" / f"{CORNERS['tt'].library}.lib"))
+    parser.add_argument("--lib", help="default: the tt Liberty of each cell's library in build/lib")
     parser.add_argument("--out", default=str(BUILD / "verilog"))
     args = parser.parse_args(argv)
 
     command = " ".join([prog, shlex.join(sys.argv[1:] if argv is None else argv)]).strip()
-    if not Path(args.lib).is_file():
-        print(f"{prog}: no Liberty at {args.lib}; run `pivotrail characterise` first", file=sys.stderr)
-        return 1
     unknown = [name for name in args.cells if name not in every]
     if unknown:
         print(f"{prog}: {', '.join(unknown)} is not characterised; known cells: {' '.join(every)}", file=sys.stderr)
         return 1
-    library = liberty.read(args.lib)
+    names = args.cells or every
+    paths = {name: Path(args.lib) if args.lib else BUILD / "lib" / f"{CORNERS['tt'].library_of(library_of(name))}.lib"
+             for name in names}
+    libraries = {}
+    for path in dict.fromkeys(paths.values()):
+        if not path.is_file():
+            print(f"{prog}: no Liberty at {path}; run `pivotrail characterise` first", file=sys.stderr)
+            return 1
+        libraries[path] = liberty.read(path)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for name in args.cells or every:
+    for name in names:
         try:
-            text = view_text(library, name, command)
+            text = view_text(libraries[paths[name]], name, command)
         except CharacteriseError as error:
             print(f"{prog}: {name}: {error}", file=sys.stderr)
             return 1

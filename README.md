@@ -24,8 +24,10 @@ A TDPL gate's controls must follow the Gray order (EVAL, DISCHARGE) = 00, 10, 11
 pvr_phase3_1 produces. Its outputs are spacers (both low) while charging, one rail rises in
 evaluate, and both are high during discharge and release. A SABL gate has a single clock: its
 outputs are low while CLK is low (precharge) and one rises while CLK is high (evaluate). The SABL
-gates are the reference that the TDPL gates are compared with, and have no timing views yet. The
-Liberty and Verilog views are in `views/`, and `runs/` holds the reports of the runs behind them.
+gates are the reference that the TDPL gates are compared with (`doc/comparison.rst`). The Liberty
+and Verilog views are in `views/`, and `runs/` holds the reports of the runs behind them. The
+Liberty comes as two libraries per corner, `pivotrail` with the central cells and
+`pivotrail_core` with the core cells (for example `views/lib/pivotrail_core_tt_1p20V_25C.lib`).
 
 ## Building and signing off
 
@@ -41,7 +43,10 @@ characterises the cells from the netlists that `signoff extract` writes (Liberty
 ss in `build/lib/`, Verilog with specify delays in `build/verilog/`), places and routes the
 central block (`block/central/`) with OpenROAD-flow-scripts in `build/block/central/`, and runs
 `signoff run signoff/central.toml` for the central cells and then `signoff run signoff/core.toml`
-for the other cells built so far. Each cell is signed off by exactly one of the two. The committed copies of the views are in `views/`, and the
+for the other cells built so far. Last, `pivotrail compare` sets the TDPL gates beside the SABL
+gates and the paper's figures in `build/comparison.rst`, from the values that both sign-off runs
+leave, and fails when a ratio over its bound has no row in `signoff/pending`. The committed
+`doc/comparison.rst` is that file from a CI run. Each cell is signed off by exactly one of the two. The committed copies of the views are in `views/`, and the
 sign-off compares them with the rebuilt ones. `make test` builds, characterises and routes, runs
 the unit tests, signs off and prints `signoff/pending` at the end, even when an earlier stage has
 failed. Every stage logs one line with its wall and CPU time, so a slow stage is easy to find in
