@@ -30,7 +30,8 @@ Findings of the design review
      - Wall and CPU time per stage in the CI log (``scripts/stage``); the run under
        ``taskset -c 0,1`` in ``runs/ci-cost.md`` (16 min 50 s and 28.8 core-minutes for the four
        central cells and their block; 18 min 10 s and 31.5 core-minutes with the TDPL inverter
-       and the SABL gates, before their characterisation), renewed whenever the budget moves.
+       and the SABL gates, before their characterisation; 20 min 14 s and 35.5 core-minutes with
+       them characterised), renewed whenever the budget moves.
      - covered for the cells built so far
    * - R2
      - An unfiltered mutex at its balance point holds both grants near 0.5 V together, so a

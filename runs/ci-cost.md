@@ -6,6 +6,60 @@ core-minutes in all and at most 7 for each cell (its characterisation, its share
 `signoff run` and its benches), 14 for the full adder. Faults have a budget line of their own
 (6 core-minutes for the whole library).
 
+## Two-core record with the core cells characterised
+
+We ran `taskset -c 0,1 bash .ci/run` with an empty HOME on a clean clone of commit 2373f58, which
+characterises the TDPL inverter and the three SABL gates into the library `pivotrail_core` and
+runs the logic, liberty and arcs checks of `signoff/core.toml` on them. During the run, routing,
+characterisation and bench runs of the next cell ran on cores 2 to 7 of the same machine under
+`taskset -c 2-7`, so the two cores of the record were not shared, but memory and cache were.
+
+| stage | wall (s) | CPU (s) |
+|---|---:|---:|
+| venv | 18.8 | 21.9 |
+| build | 15.4 | 15.6 |
+| extract | 4.1 | 5.9 |
+| characterise | 337.7 | 658.0 |
+| specify | 3.6 | 3.7 |
+| block | 67.2 | 86.4 |
+| unit | 47.8 | 47.8 |
+| signoff-central | 502.9 | 866.9 |
+| signoff-core | 215.8 | 421.9 |
+| compare | 0.3 | 0.2 |
+| all stages | 1213.6 | 2128.3 |
+
+The stages took 20 min 14 s and 35.5 core-minutes, 4.0 more than the record below. Both
+sign-off runs ended SIGNOFF OPEN with only rows of `signoff/pending` open, and `pivotrail compare`
+wrote the comparison that `doc/comparison.rst` holds. The characteriser printed each cell's
+ngspice CPU at each corner:
+
+| cell | tt (s) | ss (s) | both (core-min) |
+|---|---:|---:|---:|
+| pvr_tdpl_and2_1 | 36.3 | 40.9 | 1.3 |
+| pvr_tdpl_xor2_1 | 50.5 | 49.9 | 1.7 |
+| pvr_cel2_1 | 5.8 | 6.3 | 0.2 |
+| pvr_phase3_1 | 149.8 | 143.4 | 4.9 |
+| pvr_tdpl_inv_1 | 21.2 | 18.7 | 0.7 |
+| pvr_sabl_inv_1 | 8.3 | 8.6 | 0.3 |
+| pvr_sabl_and2_1 | 24.4 | 26.7 | 0.9 |
+| pvr_sabl_xor2_1 | 27.8 | 30.6 | 1.0 |
+
+The core sign-off took 210.8 s more CPU than in the record below, because its logic, liberty and
+arcs checks now run on the four core cells. We did not split that by cell; an even split is 53 s
+each. With the one-cell sign-off runs of the record below, each core cell then adds about this
+much to CI:
+
+| cell | characterisation (s) | sign-off alone (s) | logic and arcs, even split (s) | total (core-min) |
+|---|---:|---:|---:|---:|
+| pvr_tdpl_inv_1 | 39.9 | 63.3 | 53 | 2.6 |
+| pvr_sabl_inv_1 | 16.9 | 53.4 | 53 | 2.1 |
+| pvr_sabl_and2_1 | 51.1 | 87.8 | 53 | 3.2 |
+| pvr_sabl_xor2_1 | 58.4 | 91.5 | 53 | 3.4 |
+
+Each is under the cap of 7 core-minutes. Characterisation of the eight cells took 11.0
+core-minutes, within the 14.7 that the budget of 22 core-minutes for twelve cells allows for
+eight.
+
 ## Two-core record with the first core cells
 
 We ran `taskset -c 0,1 bash .ci/run` again with an empty HOME on a clean clone of commit 0ae01b1,
