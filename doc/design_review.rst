@@ -281,6 +281,33 @@ Findings of later work
        ``test_clock_arcs_start_from_every_valid_value``; the arcs items of the SABL gates in
        ``signoff run signoff/core.toml``.
      - fixed
+   * - R23
+     - The full adder's model with the protocol's functions, S = DISCHARGE | (EVAL & (A ^ B ^ CI))
+       and CO with maj(A, B, CI), reads a spacer input as 0. When the rails of A and B are valid
+       and CI is still a spacer in evaluate, that model raises S_N, and the transistors do not:
+       S_N waits for CI. A sign-off walk with late inputs then fails the logic check, and the
+       XOR terms would make the Liberty senses non-unate where every arc of the cell is positive.
+     - medium
+     - The Verilog model and the Liberty functions give each output as its stages' networks on
+       the rails (P = A ^ B, G = A & B, T = P & CI, CO = T | (G & T_N)), which equal the
+       protocol's functions for valid inputs and wait while an input they need is a spacer, as
+       the XOR gate and the SABL AND gate do.
+     - ``test_verilog_model_agrees_with_the_functions`` (every state); the logic items of
+       pvr_tdpl_fa_1 in ``signoff run signoff/core.toml``, once its layout exists.
+     - fixed in the model and the characteriser; the logic check is to come with the layout
+   * - R24
+     - The full adder costs five gates per simulated state. The characteriser's first walk (each
+       value late with each input last, and every value recharged) took 550 s of ngspice CPU at
+       tt on the schematic, and the energy bench with 1.8 ns steps 1120 s per corner. With 1 ns
+       steps the carry path missed 0.9 VDD in 32 cycles at ss, and 2 ns steps stop ngspice with
+       "timestep too small" past 477 ns at a 2 ps maximum step.
+     - high
+     - The walk keeps 14 late cycles, a greedy cover of every arc that the 24 give, every value
+       early, and four values recharged after an early cycle of their own (361 s at tt on the
+       schematic). The bench keeps 1 ns steps and stretches only evaluate to 1.8 ns (733 s at ss
+       on the schematic, worst delay 959 ps, 53 % of evaluate). The adder still exceeds its cap.
+     - ``runs/ci-cost.md``; the excess stands in ``signoff/pending``.
+     - open
 
 Cases of the second review
 --------------------------

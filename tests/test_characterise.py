@@ -29,6 +29,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 LIBS = {name: ROOT / "views" / "lib" / f"{corner.library}.lib" for name, corner in CORNERS.items()}
 SCHEMATIC = ROOT / "cells" / "pvr_tdpl_and2_1" / "pvr_tdpl_and2_1.spice"
 AND2 = GATES["pvr_tdpl_and2_1"]
+# the gates of the libraries, which have committed views
+CHARACTERISED = [name for name in char.known_cells() if name in GATES]
 TDPL = [name for name, gate in GATES.items() if not gate.clock]
 SABL = [name for name, gate in GATES.items() if gate.clock]
 
@@ -42,11 +44,11 @@ def libraries():
     """{corner: {cell: library}} of the committed Liberty files."""
     from pivotrail import liberty
 
-    paths = {(corner, name): library_path(corner, name) for corner in CORNERS for name in GATES}
+    paths = {(corner, name): library_path(corner, name) for corner in CORNERS for name in CHARACTERISED}
     missing = sorted({str(path.relative_to(ROOT)) for path in paths.values() if not path.is_file()})
     assert not missing, f"no committed Liberty at {', '.join(missing)}"
     read = {path: liberty.read(path) for path in set(paths.values())}
-    return {corner: {name: read[paths[corner, name]] for name in GATES} for corner in CORNERS}
+    return {corner: {name: read[paths[corner, name]] for name in CHARACTERISED} for corner in CORNERS}
 
 
 def level(text, step):
@@ -281,9 +283,9 @@ def test_outputs_follow_the_protocol(name):
     for step in char.sequence(gate):
         levels = char.outputs(gate, step)
         if not step["EVAL"] and not step["DISCHARGE"]:
-            assert levels == {"Y": 0, "Y_N": 0}
+            assert levels == dict.fromkeys(gate.outputs, 0)
         if step["DISCHARGE"]:
-            assert levels == {"Y": 1, "Y_N": 1}
+            assert levels == dict.fromkeys(gate.outputs, 1)
 
 
 @pytest.mark.parametrize("name", GATES)
@@ -318,12 +320,16 @@ def gate_step(gate, values, **controls):
 
 @pytest.mark.parametrize("name", TDPL)
 def test_recharge_arcs_start_from_every_fired_rail(name):
+    """EVAL falling times each recharged value that fires the output, and some recharged value
+    fires every output."""
     gate = GATES[name]
-    for pin in OUTPUTS:
+    recharged = {cycle.value for cycle in gate.cycles if cycle.recharge}
+    for pin in gate.outputs:
         (arc,) = [arc for arc in char.arcs(gate) if (arc.related, arc.pin, arc.edge) == ("EVAL", pin, 0)]
         assert all(not change.protocol for change in arc.states)
-        fired = {gate_step(gate, values, EVAL=1).levels for values in itertools.product((0, 1), repeat=len(gate.inputs))
+        fired = {gate_step(gate, values, EVAL=1).levels for values in recharged
                  if level(gate.functions[pin], gate_step(gate, values, EVAL=1))}
+        assert fired
         assert {change.before.levels for change in arc.states} == fired
 
         # the when holds with DISCHARGE low in exactly the fired states, whatever EVAL is
@@ -388,7 +394,7 @@ def test_clock_leakage_states(name):
 
 # the sign-off settings
 
-@pytest.mark.parametrize("name", GATES)
+@pytest.mark.parametrize("name", CHARACTERISED)
 def test_signoff_walks_the_protocol_sequence(name):
     entries = []
     for config in ("central", "core"):
@@ -431,7 +437,7 @@ def describes(edges, output, related, edge, when):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("name", GATES)
+@pytest.mark.parametrize("name", CHARACTERISED)
 def test_liberty_times_every_protocol_edge(libraries, corner, name):
     arcs = timed_edges(libraries[corner][name], name)
     edges, recharges = sequence_edges(GATES[name]), sequence_edges(GATES[name], protocol=False)
@@ -450,7 +456,7 @@ def test_liberty_times_every_protocol_edge(libraries, corner, name):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("name", GATES)
+@pytest.mark.parametrize("name", CHARACTERISED)
 def test_only_the_recharge_arcs_leave_the_protocol(libraries, corner, name):
     edges = sequence_edges(GATES[name])
     off = [(related, output, edge) for edge, found in timed_edges(libraries[corner][name], name).items()
@@ -483,20 +489,20 @@ def assignments(path):
     return {pin: text.replace("~", "!") for pin, text in found.items()}
 
 
-@pytest.mark.parametrize("view", ["cells", "views"])
-@pytest.mark.parametrize("name", GATES)
+@pytest.mark.parametrize("name, view", [(name, "cells") for name in GATES]
+                         + [(name, "views") for name in CHARACTERISED])
 def test_verilog_model_agrees_with_the_functions(name, view):
     gate = GATES[name]
     paths = {"cells": ROOT / "cells" / name / f"{name}.v", "views": ROOT / "views" / "verilog" / f"{name}.v"}
     model = assignments(paths[view])
-    assert set(model) == set(OUTPUTS)
+    assert set(model) == set(gate.outputs)
     every = [char.Step(levels, True, 0, pins=gate.pins) for levels in itertools.product((0, 1), repeat=len(gate.pins))]
     for step in every + char.sequence(gate):
-        for pin in OUTPUTS:
+        for pin in gate.outputs:
             assert level(model[pin], step) == level(gate.functions[pin], step), (pin, step.values)
 
 
-@pytest.mark.parametrize("name", GATES)
+@pytest.mark.parametrize("name", CHARACTERISED)
 def test_specify_delays_are_the_nominal_table_entries(libraries, name):
     from pivotrail import verilog
 
@@ -614,3 +620,11 @@ def test_sabl_hand_deck_agrees_with_liberty():
     ]
     for table, simulated in pairs:
         assert abs(table - simulated) <= max(0.02 * simulated, 0.002), (table, simulated)
+
+
+def test_every_library_cell_has_a_model():
+    from pivotrail.sequential import CELLS
+
+    cells = char.known_cells()
+    assert len(cells) == len(set(cells)), "a cell stands in two libraries"
+    assert [cell for cell in cells if cell not in GATES and cell not in CELLS] == []

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pivotrail import energy, protocol
+from pivotrail import energy, lef, protocol
 from pivotrail.energy import CopyResult, EnergyError, Result, ned, ned_unequal, nsd, route_mismatch
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -556,9 +556,11 @@ def rails(bit, low=0.0):
 
 def write_run(folder, charges=None, delays=None, levels=None, peaks=None, tops=None, dt=10e-12,
               cell="pvr_tdpl_and2_1", ports=PORTS):
-    """Deck, log and waveforms of a run of an AND gate that signoff would leave.
+    """Deck, log and waveforms of a run of an AND gate, or another cell, that signoff would leave.
 
-    Each keyword holds one list for every copy, or a dict of lists by copy name."""
+    Each keyword holds one list for every copy, or a dict of lists by copy name. A cycle's delay
+    is one value for every output pair or a tuple with one per pair, and its levels and peaks
+    hold the true rail and the complement of each pair in turn."""
     bench = energy.cell_bench(cell, ports)
     cycles = bench.cycles
     charges = by_copy(charges, [30e-15] * cycles)
@@ -566,6 +568,7 @@ def write_run(folder, charges=None, delays=None, levels=None, peaks=None, tops=N
     tops = by_copy(tops, [VDD] * cycles)
     levels, peaks = by_copy(levels, None), by_copy(peaks, None)
     expected = protocol.expected_values(bench.subckt, bench.values[1:])
+    by_pair = protocol.expected_values(bench.subckt, bench.values[1:], bench.pairs)
     time = np.round(np.arange(0, bench.tstop + dt / 2, dt), 15)
 
     columns = {}
@@ -579,29 +582,32 @@ def write_run(folder, charges=None, delays=None, levels=None, peaks=None, tops=N
     # a triangle of current in evaluate carries each cycle's charge
     for copy in bench.copies:
         current = np.zeros_like(time)
-        outputs = {"y": np.zeros_like(time), "y_n": np.zeros_like(time)}
+        outputs = {pin.lower(): np.zeros_like(time) for pin in bench.outputs}
         for cycle in range(1, cycles + 1):
             start, end = bench.evaluate(cycle)
             middle = (start + end) / 2
             current -= np.interp(time, [start, middle, end],
                                  [0, 2 * charges[copy.name][cycle - 1] / bench.step, 0])
 
-            # a missing delay puts the output's rise past the end of evaluate
-            delay = delays[copy.name][cycle - 1]
-            arrival = start + bench.edge / 2 + (2 * bench.step if delay is None else delay)
+            given = delays[copy.name][cycle - 1]
+            given = given if isinstance(given, tuple) else (given,) * len(bench.pairs)
             top = tops[copy.name][cycle - 1]
-            rail, other = ("y", "y_n") if expected[cycle - 1] else ("y_n", "y")
+            for pair, bit, delay in zip(bench.pairs, by_pair[cycle - 1], given):
+                # a missing delay puts the output's rise past the end of evaluate
+                arrival = start + bench.edge / 2 + (2 * bench.step if delay is None else delay)
+                true_rail, complement = pair.lower(), pair.lower() + "_n"
+                rail, other = (true_rail, complement) if bit else (complement, true_rail)
 
-            # SABL precharge pulls the correct output low again as CLK falls
-            if bench.style is protocol.SABL:
-                outputs[rail] += np.interp(time, [arrival - 10e-12, arrival + 10e-12, end, end + 20e-12],
-                                           [0, top, top, 0])
-                continue
-            outputs[rail] += np.interp(time, [arrival - 10e-12, arrival + 10e-12, end, end + 20e-12,
-                                              end + 2 * bench.step, end + 2 * bench.step + 20e-12],
-                                       [0, top, top, VDD, VDD, 0])
-            outputs[other] += np.interp(time, [end, end + 20e-12, end + 2 * bench.step,
-                                               end + 2 * bench.step + 20e-12], [0, VDD, VDD, 0])
+                # SABL precharge pulls the correct output low again as CLK falls
+                if bench.style is protocol.SABL:
+                    outputs[rail] += np.interp(time, [arrival - 10e-12, arrival + 10e-12, end, end + 20e-12],
+                                               [0, top, top, 0])
+                    continue
+                outputs[rail] += np.interp(time, [arrival - 10e-12, arrival + 10e-12, end, end + 20e-12,
+                                                  end + 2 * bench.step, end + 2 * bench.step + 20e-12],
+                                           [0, top, top, VDD, VDD, 0])
+                outputs[other] += np.interp(time, [end, end + 20e-12, end + 2 * bench.step,
+                                                   end + 2 * bench.step + 20e-12], [0, VDD, VDD, 0])
         columns[copy.current] = current
         for name, values in outputs.items():
             columns[f"v({copy.output(name)})"] = values
@@ -619,11 +625,11 @@ def write_run(folder, charges=None, delays=None, levels=None, peaks=None, tops=N
                        f"from= {start:.6e} to= {end:.6e}")
     for copy in bench.copies:
         for cycle in range(1, cycles + 1):
-            bit = expected[cycle - 1]
+            bits = by_pair[cycle - 1]
             given = levels[copy.name], peaks[copy.name]
-            pair = given[0][cycle - 1] if given[0] else rails(bit)
-            peak = given[1][cycle - 1] if given[1] else rails(bit, 0.003)
-            for name, level, top in zip(("y", "y_n"), pair, peak):
+            pair = given[0][cycle - 1] if given[0] else sum((rails(bit) for bit in bits), ())
+            peak = given[1][cycle - 1] if given[1] else sum((rails(bit, 0.003) for bit in bits), ())
+            for name, level, top in zip(bench.outputs, pair, peak, strict=True):
                 log.append(f"lvl_{copy.output(name)}_{cycle} = {level!r}")
                 log.append(f"peak_{copy.output(name)}_{cycle} = {top!r} at= 1e-09")
     log.append(f"tend = {bench.tstop:.6e}")
@@ -1004,3 +1010,328 @@ def test_wrong_rail_counts_errors(tmp_path):
     figures = run.figures()
     assert figures["eval_errors"] > 0
     assert "delay_ps" not in figures
+
+
+# the full adder, a cell with two output pairs
+
+FA = "pvr_tdpl_fa_1"
+FA_NETLIST = ROOT / "cells" / FA / f"{FA}.spice"
+FA_PORTS = ["A", "A_N", "B", "B_N", "CI", "CI_N", "EVAL", "DISCHARGE", "S", "S_N", "CO", "CO_N", "VDD", "VSS"]
+FA_OUTPUTS = ["s", "s_n", "co", "co_n"]
+
+# the dual-rail gates, whose output pairs the benches take by name
+GATE_MODELS = sorted(path for path in ROOT.glob("cells/*/*.v")
+                     if re.fullmatch(r"pvr_(tdpl|sabl)_[a-z0-9]+_\d+", path.stem))
+
+
+def test_three_input_values():
+    values = energy.input_values(["A", "B", "CI"])
+    assert len(values) == 65 and energy.cycle_count(3) == 64
+    codes = [4 * value["A"] + 2 * value["B"] + value["CI"] for value in values]
+    assert codes == energy.linear_sequence(8)
+    transitions = {(first, second) for first, second in pairwise(codes)}
+    assert len(transitions) == 64
+
+
+@pytest.mark.parametrize("model", GATE_MODELS, ids=lambda path: path.stem)
+def test_output_pairs_are_the_model_s_outputs(model):
+    ports = protocol.read_ports(model.with_suffix(".spice"), model.stem)
+    bench = energy.cell_bench(model.stem, ports)
+    directions = lef.directions(model)
+    outputs = {port for port, kind in directions.items() if kind == "OUTPUT"}
+    inputs = {port for port, kind in directions.items() if kind == "INPUT"}
+    assert set(bench.outputs) == outputs
+    assert {rail for name in bench.inputs for rail in (name, name + "_N")} == inputs - set(bench.style.pins)
+    assert sorted(bench.pairs) == sorted(protocol.cell_functions(model.stem))
+
+
+def test_the_adder_is_among_the_gates():
+    assert FA in [model.stem for model in GATE_MODELS]
+
+
+def fa_deck(**options):
+    bench = energy.cell_bench(FA, FA_PORTS, **options)
+    return bench, energy.signoff_deck(bench, f"pivotrail energy-deck {FA} --out x.sp")
+
+
+def test_fa_bench():
+    assert protocol.read_ports(FA_NETLIST, FA) == FA_PORTS
+    bench, text = fa_deck()
+    assert bench.inputs == ["A", "B", "CI"] and bench.pairs == ("S", "CO")
+    assert bench.outputs == ("S", "S_N", "CO", "CO_N")
+    assert bench.style is protocol.TDPL and bench.cycles == 64
+    assert text.splitlines()[0] == f"* {FA} energy per data cycle, de Bruijn sequence of A, B and CI"
+    assert re.search(r"^\.tran 2e-12 2\.6e-07 0 2e-12$", text, re.M)
+    assert re.search(r"^\.control\n(.*\n)*?set num_threads=1\n(.*\n)*?\.endc", text, re.M)
+    for copy in COPIES:
+        nodes = re.search(rf"^X{copy} (.*) {FA}$", text, re.M).group(1).split()
+        assert nodes == ["a", "a_n", "b", "b_n", "ci", "ci_n", "eval", "discharge",
+                         *(f"{copy}_{pin}" for pin in FA_OUTPUTS), f"{copy}_vdd", "0"]
+
+
+def test_fa_deck_measures_both_pairs():
+    bench, text = fa_deck()
+    for copy in COPIES:
+        charges = re.findall(rf"^\.measure tran q_{copy}_(\d+) integ ", text, re.M)
+        assert [int(cycle) for cycle in charges] == list(range(1, 65))
+        for pin in FA_OUTPUTS:
+            node = f"{copy}_{pin}"
+            levels = re.findall(rf"^\.measure tran lvl_{node}_(\d+) find v\({node}\) at=(\S+)$", text, re.M)
+            peaks = re.findall(rf"^\.measure tran peak_{node}_(\d+) max v\({node}\) from=(\S+) to=(\S+)$",
+                               text, re.M)
+            assert [int(cycle) for cycle, _ in levels] == list(range(1, 65))
+            assert [int(cycle) for cycle, *_ in peaks] == list(range(1, 65))
+            for (cycle, at), (_, start, end) in zip(levels, peaks):
+                evaluate = bench.evaluate(int(cycle))
+                assert float(at) == pytest.approx(evaluate[1])
+                assert (float(start), float(end)) == pytest.approx(evaluate)
+    assert len(re.findall(r"^\.measure tran ", text, re.M)) == 3 * 64 * (1 + 2 * 4)
+    columns = re.search(r"^wrdata energy\.dat (.*)$", text, re.M).group(1).split()
+    assert columns[:3] == ["i(vequal)", "i(vy_heavy)", "i(vy_n_heavy)"]
+    assert columns[-12:] == [f"v({copy}_{pin})" for copy in COPIES for pin in FA_OUTPUTS]
+
+
+def test_fa_deck_loads_and_note():
+    _, text = fa_deck()
+    loads = dict(re.findall(r"^C\S+ (\S+) 0 (\S+)$", text, re.M))
+    heavy = {"y_heavy": ("s", "co"), "y_n_heavy": ("s_n", "co_n")}
+    assert loads == {f"{copy}_{pin}": "12.6f" if pin in heavy.get(copy, ()) else "2.6f"
+                     for copy in COPIES for pin in FA_OUTPUTS}
+    note = " ".join(line[2:] for line in text.splitlines()[3:14] if line.startswith("* "))
+    assert "Copy y_heavy has a heavy true rail in every output pair (S and CO)" in note
+    assert "copy y_n_heavy a heavy complement rail in every pair (S_N and CO_N)" in note
+
+
+def test_fa_deck_reads_back():
+    bench, text = fa_deck(step=1.8e-9)
+    read = energy.read_deck_bench(text)
+    assert read.subckt == FA and read.pairs == ("S", "CO") and read.cycles == 64
+    assert read.step == pytest.approx(1.8e-9) and read.values == bench.values
+    assert [copy.loads for copy in read.copies] == [copy.loads for copy in bench.copies]
+
+
+@pytest.mark.parametrize("change, match", [
+    (("Cy_n_heavy_co_n y_n_heavy_co_n 0 12.6f", "Cy_n_heavy_co_n y_n_heavy_co_n 0 2.6f"),
+     "copy y_n_heavy has loads"),
+    (("Cy_heavy_co y_heavy_co 0 12.6f", "Cy_heavy_co y_heavy_co 0 2.6f"), "copy y_heavy has loads"),
+    (("Cequal_co_n equal_co_n 0 2.6f\n", ""), "no load capacitor on equal_co_n"),
+])
+def test_fa_deck_with_a_wrong_copy(change, match):
+    _, text = fa_deck()
+    assert change[0] in text
+    with pytest.raises(EnergyError, match=match):
+        energy.read_deck_bench(text.replace(*change))
+
+
+def fa_expected():
+    bench = energy.cell_bench(FA, FA_PORTS)
+    return protocol.expected_values(FA, bench.values[1:], bench.pairs)
+
+
+@pytest.fixture(scope="module")
+def fa_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("fa")
+    write_run(folder, cell=FA, ports=FA_PORTS)
+    return folder
+
+
+def fa_copy(fa_folder, folder):
+    shutil.copytree(fa_folder, folder, dirs_exist_ok=True)
+    return folder
+
+
+def set_measure(folder, name, value):
+    log = folder / "run.log"
+    text = log.read_text()
+    assert re.search(rf"(?m)^{name} = ", text)
+    log.write_text(re.sub(rf"(?m)^{name} = \S+", f"{name} = {value!r}", text))
+
+
+def test_fa_run(fa_folder):
+    run = analyse(fa_folder)
+    assert run.bench.pairs == ("S", "CO")
+    assert [len(copy.energies) for copy in run.copies] == [64] * 3
+    figures = run.figures()
+    assert figures["eval_errors"] == 0
+    for name in ("delay_ps", "delay_s_ps", "delay_co_ps"):
+        assert figures[name] == pytest.approx(100, abs=0.01)
+
+
+def test_fa_expected_cycles():
+    # the sequence runs 000, 000, 001, 010, 011, ... after the warm-up cycle
+    bench = energy.cell_bench(FA, FA_PORTS)
+    expected = fa_expected()
+    for cycle, value in enumerate(bench.values[1:]):
+        code = f"{value['A']}{value['B']}{value['CI']}"
+        if code == "011":
+            assert expected[cycle] == (0, 1)
+        elif code == "100":
+            assert expected[cycle] == (1, 0)
+
+
+def fa_pin(cycle, pair, correct):
+    """The correct or the other rail of a pair (S or CO) in a measured cycle."""
+    bit = fa_expected()[cycle - 1][("S", "CO").index(pair)]
+    return pair.lower() if bit == correct else pair.lower() + "_n"
+
+
+@pytest.mark.parametrize("pair", ["S", "CO"])
+@pytest.mark.parametrize("offset, errors", [(-1e-6, 1), (1e-6, 0)])
+def test_fa_correct_rail_at_bound(fa_folder, tmp_path, pair, offset, errors):
+    fa_copy(fa_folder, tmp_path)
+    set_measure(tmp_path, f"lvl_equal_{fa_pin(5, pair, 1)}_5", 0.9 * VDD + offset)
+    run = analyse(tmp_path)
+    assert run.copies[0].flags == [cycle == 5 and bool(errors) for cycle in range(1, 65)]
+    assert run.figures()["eval_errors"] == errors
+
+
+@pytest.mark.parametrize("pair", ["S", "CO"])
+@pytest.mark.parametrize("offset, errors", [(1e-6, 1), (-1e-6, 0)])
+def test_fa_false_rail_at_bound(fa_folder, tmp_path, pair, offset, errors):
+    fa_copy(fa_folder, tmp_path)
+    pin = fa_pin(40, pair, 0)
+    set_measure(tmp_path, f"lvl_y_heavy_{pin}_40", 0.1 * VDD + offset)
+    set_measure(tmp_path, f"peak_y_heavy_{pin}_40", 0.1 * VDD + offset)
+    run = analyse(tmp_path)
+    assert [sum(copy.flags) for copy in run.copies] == [0, errors, 0]
+    assert run.figures()["eval_errors"] == errors
+
+
+@pytest.mark.parametrize("first, second", [("S", "CO"), ("CO", "S")])
+def test_fa_either_pair_fails_its_cycle(fa_folder, tmp_path, first, second):
+    # one pair's correct rail falls short in cycle 3, the other's false rail pulses in cycle 64
+    fa_copy(fa_folder, tmp_path)
+    set_measure(tmp_path, f"lvl_equal_{fa_pin(3, first, 1)}_3", 0.9 * VDD - 1e-6)
+    set_measure(tmp_path, f"peak_equal_{fa_pin(64, second, 0)}_64", 0.1 * VDD)
+    run = analyse(tmp_path)
+    assert run.copies[0].flags == [cycle in (3, 64) for cycle in range(1, 65)]
+    assert run.figures()["eval_errors"] == 2
+
+
+@pytest.mark.parametrize("slow, fast", [("S", "CO"), ("CO", "S")])
+def test_fa_delay_takes_the_worse_pair(tmp_path, slow, fast):
+    # The slow pair takes 180 ps in cycle 10, where the fast one takes 120 ps. In cycle 40 the
+    # fast pair has its own worst of 150 ps.
+    order = ("S", "CO")
+    delays = [(100e-12, 100e-12)] * 64
+    delays[9] = tuple(180e-12 if pair == slow else 120e-12 for pair in order)
+    delays[39] = tuple(150e-12 if pair == fast else 110e-12 for pair in order)
+    write_run(tmp_path, delays={"equal": delays}, cell=FA, ports=FA_PORTS)
+    run = analyse(tmp_path)
+    assert run.copies[0].delays[9] == pytest.approx(180e-12, abs=1e-15)
+    assert run.copies[0].delays[39] == pytest.approx(150e-12, abs=1e-15)
+    figures = run.figures()
+    assert figures["delay_ps"] == pytest.approx(180, abs=0.01)
+    assert figures[f"delay_{slow.lower()}_ps"] == pytest.approx(180, abs=0.01)
+    assert figures[f"delay_{fast.lower()}_ps"] == pytest.approx(150, abs=0.01)
+    assert figures["eval_errors"] == 0
+
+
+@pytest.mark.parametrize("late, other", [("S", "CO"), ("CO", "S")])
+def test_fa_late_pair_is_an_eval_error(tmp_path, late, other):
+    delays = [(100e-12, 100e-12)] * 64
+    delays[20] = tuple(None if pair == late else 130e-12 for pair in ("S", "CO"))
+    write_run(tmp_path, delays={"y_n_heavy": delays}, cell=FA, ports=FA_PORTS)
+    run = analyse(tmp_path)
+    assert [sum(copy.flags) for copy in run.copies] == [0, 0, 1]
+    assert run.copies[2].flags[20] and run.copies[2].delays[20] == pytest.approx(130e-12, abs=1e-15)
+    assert run.figures()["eval_errors"] == 1
+
+
+@pytest.mark.parametrize("name", ["lvl_equal_co_n_5", "peak_y_heavy_s_64", "q_y_n_heavy_33"])
+def test_fa_garbled_log(fa_folder, tmp_path, name):
+    fa_copy(fa_folder, tmp_path)
+    log = tmp_path / "run.log"
+    text = log.read_text()
+    assert re.search(rf"(?m)^{name} = ", text)
+    log.write_text(re.sub(rf"(?m)^{name} = (\S+)", rf"{name} = \1V", text))
+    with pytest.raises(protocol.ProtocolError, match=f"unparsed measurement line: {name}"):
+        analyse(tmp_path)
+
+
+def test_fa_missing_pair_measure(fa_folder, tmp_path):
+    fa_copy(fa_folder, tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text(re.sub(r"(?m)^lvl_y_heavy_co_n_12 = .*\n", "", log.read_text()))
+    with pytest.raises(protocol.ProtocolError, match="missing measurements: lvl_y_heavy_co_n_12$"):
+        analyse(tmp_path)
+
+
+def test_fa_post_prints_pair_delays(fa_folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(fa_folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert energy.main(["post"]) == 0
+    printed = list(dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()))
+    assert printed[printed.index("delay_ps"):][:3] == ["delay_ps", "delay_s_ps", "delay_co_ps"]
+    assert "delay_y_heavy_ps" in printed and "delay_y_heavy_s_ps" not in printed
+
+
+FA_STEPS = ["--step", "1", "--evaluate-step", "1.8"]
+
+
+def test_committed_fa_deck_is_current(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "energy_fa.sp"
+    energy.deck_main([FA, "--out", str(out), *FA_STEPS])
+    committed = (BENCHES / "energy_fa.sp").read_text().splitlines()
+    assert committed[2:] == out.read_text().splitlines()[2:]
+    command = f"pivotrail energy-deck {FA} --out benches/energy_fa.sp {' '.join(FA_STEPS)}"
+    assert committed[1] == f"* Generated by `{command}`, do not edit by hand."
+    read = energy.read_deck_bench("\n".join(committed))
+    assert (read.step, read.evaluate_step) == pytest.approx((1e-9, 1.8e-9))
+
+
+# a longer evaluate step
+
+def test_evaluate_step_windows():
+    bench = energy.cell_bench(FA, FA_PORTS, step=1e-9, evaluate_step=1.8e-9)
+    assert bench.lengths == pytest.approx((1e-9, 1.8e-9, 1e-9, 1e-9))
+    assert bench.tstop == pytest.approx(65 * 4.8e-9)
+    assert bench.window(3) == pytest.approx((14.4e-9, 19.2e-9))
+    assert bench.evaluate(3) == pytest.approx((15.4e-9, 17.2e-9))
+    plain = energy.cell_bench(FA, FA_PORTS, step=1e-9)
+    assert plain.evaluate(3) == pytest.approx((13e-9, 14e-9)) and plain.tstop == pytest.approx(65 * 4e-9)
+
+
+def test_evaluate_step_moves_the_controls():
+    bench, text = fa_deck(step=1e-9, evaluate_step=1.8e-9)
+    source = re.search(r"^Veval eval 0 PWL\((.*?)\)$", text, re.M | re.S).group(1)
+    eval_times = [float(word) for word in source.replace("\n+", " ").split()[::2]]
+    # EVAL rises at the start of cycle 1's evaluate and falls at the start of its release
+    assert 5.8e-9 in [pytest.approx(time) for time in eval_times]
+    assert 8.6e-9 in [pytest.approx(time) for time in eval_times]
+    assert protocol.step_start(5, 1e-9, (1e-9, 1.8e-9, 1e-9, 1e-9)) == pytest.approx(5.8e-9)
+    assert protocol.step_start(5, 1e-9) == pytest.approx(5e-9)
+
+
+def test_evaluate_step_reads_back():
+    _, text = fa_deck(step=1e-9, evaluate_step=1.8e-9)
+    read = energy.read_deck_bench(text)
+    assert (read.step, read.evaluate_step) == pytest.approx((1e-9, 1.8e-9))
+    assert energy.read_deck_bench(fa_deck(step=1e-9)[1]).evaluate_step is None
+
+
+def test_evaluate_window_that_does_not_fit_fails():
+    _, text = fa_deck(step=1e-9, evaluate_step=1.8e-9)
+    garbled = text.replace("peak_equal_s_1 max v(equal_s) from=5.8e-09 to=7.6e-09",
+                           "peak_equal_s_1 max v(equal_s) from=5.8e-09 to=8.6e-09")
+    assert garbled != text
+    with pytest.raises(EnergyError, match="does not fit"):
+        energy.read_deck_bench(garbled)
+
+
+# ngspice stopped at 482 ns with a 2 ps maximum step, once the time axis passed 2**-21 s
+
+@pytest.mark.parametrize("step, tmax, fits", [
+    (1.83e-9, 2e-12, True),
+    (1.84e-9, 2e-12, False),
+    (2e-9, 2e-12, False),
+    (2e-9, 4e-12, True),
+])
+def test_transient_within_ngspice_time_axis(step, tmax, fits):
+    bench = energy.cell_bench(FA, FA_PORTS, step=step, tmax=tmax)
+    if fits:
+        energy.signoff_deck(bench, "test")
+    else:
+        with pytest.raises(EnergyError, match="too long for ngspice"):
+            energy.signoff_deck(bench, "test")

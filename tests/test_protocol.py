@@ -298,3 +298,110 @@ def test_deck_measures_peaks_and_delays_late_inputs(tmp_path):
     assert "1.3e-09 0 1.5e-09 1.2" in source
     with pytest.raises(ProtocolError, match="late input"):
         write_deck(tmp_path, AND2, "pvr_tdpl_and2_1", ALL_VALUES, input_delay=900e-12, input_edge=200e-12)
+
+
+# the full adder's two output pairs
+
+FA = "pvr_tdpl_fa_1"
+
+
+def fa_value(code):
+    a, b, ci = (int(digit) for digit in code)
+    return {"A": a, "B": b, "CI": ci}
+
+
+def fa_levels(bits, low=0.0):
+    """S, S_N, CO and CO_N of a cycle whose correct rails are high and whose other rails are at `low`."""
+    return tuple(level for bit in bits for level in ((VDD, low) if bit else (low, VDD)))
+
+
+@pytest.mark.parametrize("code, sum_bit, carry", [
+    ("011", 0, 1),
+    ("100", 1, 0),
+    ("000", 0, 0),
+    ("111", 1, 1),
+    ("110", 0, 1),
+    ("001", 1, 0),
+])
+def test_expected_fa(code, sum_bit, carry):
+    assert expected_values(FA, [fa_value(code)]) == [(sum_bit, carry)]
+    assert expected_values(FA, [fa_value(code)], ("CO", "S")) == [(carry, sum_bit)]
+
+
+def test_fa_adds():
+    codes = [f"{code:03b}" for code in range(8)]
+    for code, (sum_bit, carry) in zip(codes, expected_values(FA, [fa_value(code) for code in codes])):
+        assert 2 * carry + sum_bit == sum(int(digit) for digit in code)
+
+
+def test_expected_pairs_must_be_the_cell_s():
+    with pytest.raises(ProtocolError, match="output pairs S, CO, not S, Y"):
+        expected_values(FA, [fa_value("011")], ("S", "Y"))
+    with pytest.raises(ProtocolError, match="output pairs Y, not S"):
+        expected_values("pvr_tdpl_and2_1", ALL_VALUES, ("S",))
+    assert expected_values("pvr_tdpl_and2_1", ALL_VALUES, ("Y",)) == [(0,), (0,), (0,), (1,)]
+
+
+# pair index (0 for S, 1 for CO) and the expected (S, CO) of the cycle
+PAIR_CASES = [(pair, bits) for pair in (0, 1) for bits in ((0, 1), (1, 0), (1, 1), (0, 0))]
+
+
+@pytest.mark.parametrize("pair, bits", PAIR_CASES)
+def test_fa_correct_rail_at_bound(pair, bits):
+    correct = 2 * pair + (0 if bits[pair] else 1)
+    levels = list(fa_levels(bits))
+    levels[correct] = 0.9 * VDD - 1e-6
+    assert eval_flags([tuple(levels)], [bits], VDD) == [True]
+    levels[correct] = 0.9 * VDD + 1e-6
+    assert eval_flags([tuple(levels)], [bits], VDD) == [False]
+
+
+@pytest.mark.parametrize("pair, bits", PAIR_CASES)
+def test_fa_false_rail_at_bound(pair, bits):
+    other = 2 * pair + (1 if bits[pair] else 0)
+    levels = list(fa_levels(bits))
+    peaks = list(fa_levels(bits, 0.003))
+    levels[other] = peaks[other] = 0.1 * VDD + 1e-6
+    assert eval_flags([tuple(levels)], [bits], VDD, [tuple(peaks)]) == [True]
+    assert eval_flags([tuple(levels)], [bits], VDD) == [True]
+    levels[other] = peaks[other] = 0.1 * VDD - 1e-6
+    assert eval_flags([tuple(levels)], [bits], VDD, [tuple(peaks)]) == [False]
+
+
+@pytest.mark.parametrize("pair", [0, 1])
+def test_fa_false_pulse_at_bound(pair):
+    # the false rail ends low, but rose to 0.1 VDD in evaluate
+    bits = (1, 0)
+    other = 2 * pair + (1 if bits[pair] else 0)
+    peaks = list(fa_levels(bits, 0.003))
+    peaks[other] = 0.1 * VDD
+    assert eval_flags([fa_levels(bits)], [bits], VDD, [tuple(peaks)]) == [True]
+    peaks[other] = 0.1 * VDD - 1e-6
+    assert eval_flags([fa_levels(bits)], [bits], VDD, [tuple(peaks)]) == [False]
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+def test_fa_either_pair_fails_its_cycle(first, second):
+    # cycle 2 fails on one pair only and cycle 4 on the other only
+    expected = [(0, 1), (1, 0), (1, 1), (0, 0), (1, 0)]
+    levels = [list(fa_levels(bits)) for bits in expected]
+    levels[1][2 * first + (0 if expected[1][first] else 1)] = 0.9 * VDD - 1e-6
+    levels[3][2 * second + (1 if expected[3][second] else 0)] = 0.1 * VDD + 1e-6
+    flags = eval_flags([tuple(found) for found in levels], expected, VDD)
+    assert flags == [False, True, False, True, False]
+    assert eval_errors([tuple(found) for found in levels], expected, VDD) == 2
+
+
+@pytest.mark.parametrize("levels, expected, peaks", [
+    ([(VDD, 0.0)], [(1, 0)], None),
+    ([fa_levels((1, 0))], [1], None),
+    ([fa_levels((1, 0))], [(1, 2)], None),
+    ([fa_levels((1, 0))], [()], None),
+    ([fa_levels((1, 0))], [None], None),
+    ([fa_levels((1, 0))[:3] + ("1.2O",)], [(1, 0)], None),
+    ([fa_levels((1, 0))], [(1, 0)], [(0.0, 0.0)]),
+    ([fa_levels((1, 0))], [(1, 0)], [(0.0, 0.0, 0.0, None)]),
+])
+def test_fa_bad_input_raises(levels, expected, peaks):
+    with pytest.raises(ProtocolError):
+        eval_flags(levels, expected, VDD, peaks)

@@ -175,13 +175,18 @@ def evaluate(tree, levels):
 
 # cells and their protocol sequences
 
-def valid_rails(inputs, value, first):
-    """The valid rail of each input for this value, the one of input `first` leading."""
+def valid_rails(inputs, value, first, last=None):
+    """The valid rail of each input for this value, the one of input `first` leading, or the one
+    of input `last` trailing the others in their own order."""
     if len(value) != len(inputs):
         raise CharacteriseError(f"the value {value} does not fit the inputs {' '.join(inputs)}")
-    if first not in inputs:
-        raise CharacteriseError(f"a cycle must name one of {' '.join(inputs)} first, not {first}")
+    for name in (first, last):
+        if name is not None and name not in inputs:
+            raise CharacteriseError(f"a cycle must name one of {' '.join(inputs)}, not {name}")
     valid = [name if bit else name + "_N" for name, bit in zip(inputs, value)]
+    if last is not None:
+        trail = inputs.index(last)
+        return valid[:trail] + valid[trail + 1:] + [valid[trail]]
     lead = inputs.index(first)
     return [valid[lead]] + valid[:lead] + valid[lead + 1:]
 
@@ -189,19 +194,20 @@ def valid_rails(inputs, value, first):
 @dataclass(frozen=True)
 class Cycle:
     """One TDPL data cycle: the value of the inputs, whether the rails arrive before EVAL (early)
-    or after it (late), the input whose valid rail arrives first, and whether all rails are still
-    high when DISCHARGE falls. A recharge cycle leaves the protocol. EVAL falls straight after the
+    or after it (late), the input whose valid rail arrives first (or last), and whether all rails
+    are still high when DISCHARGE falls. A recharge cycle leaves the protocol. EVAL falls straight after the
     evaluation, while DISCHARGE is still low, and the cycle that follows, if any, starts with the
     rails' return to the spacer."""
 
     value: tuple
     early: bool
-    first: str
+    first: str = None
     held: bool = False
     recharge: bool = False
+    last: str = None
 
     def rails(self, inputs=("A", "B")):
-        return valid_rails(inputs, self.value, self.first)
+        return valid_rails(inputs, self.value, self.first or inputs[0], self.last)
 
 
 @dataclass(frozen=True)
@@ -336,6 +342,40 @@ GATES = {
         inputs=("A",),
     ),
 }
+
+# The full adder's outputs follow its stages' networks on the rails (P = A ^ B, G = A & B,
+# T = P & CI, CO = T | (G & T_N)), which equal A ^ B ^ CI and maj(A, B, CI) for valid inputs, so
+# every arc is positive unate whatever order the rails arrive in.
+#
+# Its tables cost five gates' worth of simulation per state, so the late cycles are the 14 of the
+# 24 (each value with each input last) that a greedy cover picked to time every arc that the 24
+# time; one of them keeps its rails high into the next cycle. Every value then arrives early, to
+# time EVAL against all eight. Four values whose fired rails include each output twice are
+# recharged, each after an early cycle of its own value, so that no recharge history runs back
+# through the other recharges.
+FA_P = "((A & B_N) | (A_N & B))"
+FA_P_N = "((A & B) | (A_N & B_N))"
+FA_T_N = f"(CI_N | ({FA_P_N} & CI))"
+FA_VALUES = tuple(itertools.product((0, 1), repeat=3))
+FA_LATE = (((0, 0, 0), "CI"), ((0, 0, 0), "B"), ((0, 0, 1), "CI"), ((0, 0, 1), "A"), ((0, 1, 0), "B"),
+           ((0, 1, 1), "CI"), ((0, 1, 1), "A"), ((0, 1, 1), "B"), ((1, 0, 1), "A"), ((0, 0, 1), "B"),
+           ((0, 1, 0), "CI"), ((1, 0, 0), "A"), ((1, 0, 1), "B"), ((1, 1, 0), "CI"))
+FA_RECHARGED = ((0, 0, 0), (1, 1, 1), (1, 0, 0), (0, 1, 1))
+GATES["pvr_tdpl_fa_1"] = Gate(
+    "pvr_tdpl_fa_1",
+    {"S": f"DISCHARGE | (EVAL & (({FA_P} & CI_N) | ({FA_P_N} & CI)))",
+     "S_N": f"DISCHARGE | (EVAL & (({FA_P} & CI) | ({FA_P_N} & CI_N)))",
+     "CO": f"DISCHARGE | (EVAL & (({FA_P} & CI) | ((A & B) & {FA_T_N})))",
+     "CO_N": f"DISCHARGE | (EVAL & ((B_N | (A_N & B)) & {FA_T_N}))"},
+    (
+        Cycle((1, 1, 1), False, last="CI"),
+        *(Cycle(value, False, last=last, held=(value, last) == ((1, 0, 1), "A")) for value, last in FA_LATE),
+        *(cycle for value in FA_VALUES
+          for cycle in (Cycle(value, True), *([Cycle(value, True, recharge=True)] * (value in FA_RECHARGED)))),
+    ),
+    inputs=("A", "B", "CI"),
+    outputs=("S", "S_N", "CO", "CO_N"),
+)
 
 # The SABL gates' outputs are low while CLK is low and follow the pull-down network while it is
 # high. The AND gate's false rail is B_N | (A_N & B), so a lone A_N waits for B. The first cycle,
@@ -585,7 +625,8 @@ def leakage_tests(gate, steps):
         return [lambda step: not step[clock] and not any(step[rail] for rail in rails),
                 evaluated("Y"), evaluated("Y_N")]
     evaluated = next(change for change in changes(gate, steps)
-                     if change.moved == ("DISCHARGE",) and change.after["DISCHARGE"] and "Y" not in change.switched())
+                     if change.moved == ("DISCHARGE",) and change.after["DISCHARGE"]
+                     and gate.outputs[0] not in change.switched())
     return [
         lambda step: not step["EVAL"] and not step["DISCHARGE"] and not any(step[rail] for rail in rails),
         lambda step: step.levels == evaluated.before.levels,
@@ -1149,9 +1190,8 @@ def gate_result(gate, corner, area, mine):
 
 
 def known_cells():
-    from .sequential import CELLS
-
-    return list(GATES) + list(CELLS)
+    """The cells of every library, each with its model in GATES or the sequential module."""
+    return [cell for cells in LIBRARIES.values() for cell in cells]
 
 
 def characterise(names, corner, workers, root=None):

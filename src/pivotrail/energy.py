@@ -1,10 +1,10 @@
 """Energy per data cycle of TDPL and SABL cells, over a de Bruijn sequence of input values.
 
 A cell's bench holds three copies of the cell that see the same inputs and controls, each fed
-from a supply source of its own: one with equal loads on its two rails, and one with a heavy load
-on each rail in turn, as routed wiring may leave them. The post script takes each copy's charge
-per cycle from ngspice's .measure lines and again from the written supply currents, and prints
-the spread of the equal copy and the worst spread of the unequal ones.
+from a supply source of its own: one with equal loads on its output rails, one with heavy true
+rails and one with heavy complement rails, as routed wiring may leave them. The post script
+takes each copy's charge per cycle from ngspice's .measure lines and again from the written
+supply currents, and prints the spread of the equal copy and the worst spread of the unequal ones.
 """
 
 import argparse
@@ -15,7 +15,7 @@ import shlex
 import statistics
 import sys
 import textwrap
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 # One BLAS thread. The post script does no linear algebra, and OpenBLAS's idle threads
@@ -30,6 +30,9 @@ from .protocol import NUMBER, WIRE_FF_PER_UM, ProtocolError
 STEP = 1e-9
 EDGE = 50e-12
 TMAX = 2e-12
+
+# ngspice's breakpoint tolerance, ten times its least time step, per second of maximum step
+BREAK_TOLERANCE = 1e-10
 
 # one TDPL input pin and 5 um of wire
 LOAD_FF = 2.6
@@ -64,8 +67,17 @@ LOAD_NOTE = (
     "pin of the extracted pvr_tdpl_and2_1 (B_N) draws 2.10 fC from its source as it rises in "
     "evaluate at tt, which is 1.75 fF at 1.2 V. 5 um of signal wire at {wire:g} fF/um, the wire value "
     "of OpenROAD-flow-scripts' setRC.tcl for this kit, adds 0.87 fF. A heavy output carries "
-    "{heavy:g} fF, as if its route were {extra:.0f} um longer. Copy {equal} has light loads on both "
-    "rails, copy {y_heavy} a heavy Y and copy {y_n_heavy} a heavy Y_N.")
+    "{heavy:g} fF, as if its route were {extra:.0f} um longer. {copies}")
+
+# the unequal copies, for a gate with the one output pair Y and Y_N
+ONE_PAIR_NOTE = ("Copy {equal} has light loads on both rails, copy {y_heavy} a heavy Y and copy "
+                 "{y_n_heavy} a heavy Y_N.")
+
+# the unequal copies keep the gates' names, so that the figures keep theirs
+PAIRS_NOTE = (
+    "Copy {equal} has light loads on every rail. Copy {y_heavy} has a heavy true rail in every "
+    "output pair ({true_rails}) and copy {y_n_heavy} a heavy complement rail in every pair "
+    "({complements}). The two names are those of the one-output gates, where the true rail is Y.")
 
 CAPACITOR_NOTE = """\
 * A {known:g} fF capacitor is charged from the supply in evaluate and emptied in release, so
@@ -122,7 +134,7 @@ def cycle_count(inputs):
 
 @dataclass(frozen=True)
 class Copy:
-    """One instance of the cell, with its own supply and the loads on Y and Y_N."""
+    """One instance of the cell, with its own supply and the loads on its outputs."""
     name: str
     loads: tuple
 
@@ -155,38 +167,62 @@ class Bench:
     known_ff: float = 0.0
     ports: tuple = ()
     style: protocol.Style = protocol.TDPL
+    pairs: tuple = (OUTPUT,)
+    evaluate_step: float = None
 
     @property
     def cycles(self):
         return len(self.values) - 1
 
     @property
+    def lengths(self):
+        """Length of each step of a cycle. Evaluate, the second, may be longer than the others,
+        so that a cell of several stages settles in it without lengthening the rest."""
+        lengths = [self.step] * self.style.steps
+        if self.evaluate_step is not None:
+            lengths[1] = self.evaluate_step
+        return tuple(lengths)
+
+    @property
+    def cycle_length(self):
+        return sum(self.lengths)
+
+    @property
     def tstop(self):
-        return self.style.steps * len(self.values) * self.step
+        if self.evaluate_step is None:
+            return self.style.steps * len(self.values) * self.step
+        return len(self.values) * self.cycle_length
 
     @property
     def max_points(self):
         return 10 * math.ceil(self.tstop / self.tmax)
 
     def window(self, cycle):
-        start = self.style.steps * cycle * self.step
-        return start, start + self.style.steps * self.step
+        if self.evaluate_step is None:
+            start = self.style.steps * cycle * self.step
+            return start, start + self.style.steps * self.step
+        return cycle * self.cycle_length, (cycle + 1) * self.cycle_length
 
     def evaluate(self, cycle):
-        start = (self.style.steps * cycle + 1) * self.step
-        return start, start + self.step
+        if self.evaluate_step is None:
+            start = (self.style.steps * cycle + 1) * self.step
+            return start, start + self.step
+        start = cycle * self.cycle_length + self.step
+        return start, start + self.evaluate_step
 
     @property
     def outputs(self):
-        return (OUTPUT, OUTPUT + "_N")
+        """Output pins, the true rail and then the complement of each pair."""
+        return tuple(pin for pair in self.pairs for pin in (pair, pair + "_N"))
 
     @property
     def copies(self):
         if not self.subckt:
             return ()
-        light, heavy = self.load_ff, self.heavy_ff
-        loads = {EQUAL: (light, light), Y_HEAVY: (heavy, light), Y_N_HEAVY: (light, heavy)}
-        return tuple(Copy(name, loads[name]) for name in COPY_NAMES)
+        heavy_pins = {EQUAL: (), Y_HEAVY: self.pairs, Y_N_HEAVY: tuple(pair + "_N" for pair in self.pairs)}
+        return tuple(Copy(name, tuple(self.heavy_ff if pin in heavy_pins[name] else self.load_ff
+                                      for pin in self.outputs))
+                     for name in COPY_NAMES)
 
     @property
     def columns(self):
@@ -199,14 +235,18 @@ class Bench:
 
 
 def cell_bench(subckt, ports, **options):
-    """The bench of a dual-rail cell with these ports, in the style that its control pins name."""
+    """The bench of a dual-rail cell with these ports, in the style that its control pins name.
+
+    Every rail pair that protocol.OUTPUT_PAIRS names is an output, and every other is an input."""
     upper = [port.upper() for port in ports]
-    outputs = {OUTPUT, OUTPUT + "_N"}
+    pairs = [port for port in upper if port in protocol.OUTPUT_PAIRS and port + "_N" in upper]
+    outputs = {pin for pair in pairs for pin in (pair, pair + "_N")}
     inputs = [port for port in upper if port + "_N" in upper and port not in outputs]
     for style in protocol.STYLES.values():
         known = {*inputs, *(name + "_N" for name in inputs), *outputs, *style.pins, "VDD", "VSS"}
-        if inputs and sorted(known) == sorted(upper):
-            return Bench(subckt, inputs, input_values(inputs), ports=tuple(upper), style=style, **options)
+        if inputs and pairs and sorted(known) == sorted(upper):
+            return Bench(subckt, inputs, input_values(inputs), ports=tuple(upper), style=style,
+                         pairs=tuple(pairs), **options)
     raise EnergyError(f"{subckt} ports {ports} are not those of a dual-rail gate")
 
 
@@ -249,7 +289,8 @@ def cell_lines(bench):
 
     lines += ["", "* controls and inputs, shared by the copies"]
     for name, levels in rails.items():
-        points = follow_supply(protocol.pwl(levels, bench.step, bench.edge, 1.0))
+        lengths = bench.lengths if bench.evaluate_step is not None else None
+        points = follow_supply(protocol.pwl(levels, bench.step, bench.edge, 1.0, lengths=lengths))
         lines += source_lines(name.lower(), name.lower(), points)
 
     lines += ["", "* output loads"]
@@ -279,8 +320,23 @@ def capacitor_lines(bench):
     ]
 
 
+def check_time_axis(bench):
+    """Refuse a transient that runs on to where ngspice can no longer place its time points.
+
+    Doubles near the stop time lie math.ulp(tstop) apart. ngspice-45 stopped with "timestep too
+    small" at the first EVAL edge past 2**-21 s (477 ns), where that spacing is half its breakpoint
+    tolerance at a 2 ps maximum step, and did so for the adder and the AND gate alike. Runs that
+    stopped with a spacing of a quarter of the tolerance went through."""
+    spacing, tolerance = math.ulp(bench.tstop), BREAK_TOLERANCE * bench.tmax
+    if not spacing < tolerance / 2:
+        raise EnergyError(f"a transient of {bench.tstop * 1e9:.6g} ns at a maximum step of "
+                          f"{bench.tmax * 1e12:g} ps is too long for ngspice: time points near its end "
+                          f"are {spacing:.3g} s apart, and its breakpoint tolerance is {tolerance:.3g} s")
+
+
 def body_lines(bench):
     """Everything of a deck below its title, models and cell netlist."""
+    check_time_axis(bench)
     lines = cell_lines(bench) if bench.subckt else capacitor_lines(bench)
     lines += ["", f".tran {bench.tmax:.6g} {bench.tstop:.9g} 0 {bench.tmax:.6g}"]
 
@@ -329,10 +385,18 @@ def body_lines(bench):
 def signoff_deck(bench, command):
     """Deck for the sign-off tool, which adds models, temperature, vdd and the cells."""
     if bench.subckt:
-        title = f"* {bench.subckt} energy per data cycle, de Bruijn sequence of {''.join(bench.inputs)}"
+        names = bench.inputs
+        sequence = "".join(names) if all(len(name) == 1 for name in names) else protocol.listing(names)
+        title = f"* {bench.subckt} energy per data cycle, de Bruijn sequence of {sequence}"
+        copies = ONE_PAIR_NOTE if bench.pairs == (OUTPUT,) else PAIRS_NOTE
+        copies = copies.format(equal=EQUAL, y_heavy=Y_HEAVY, y_n_heavy=Y_N_HEAVY,
+                               true_rails=protocol.listing(list(bench.pairs)),
+                               complements=protocol.listing([pair + "_N" for pair in bench.pairs]))
         note = LOAD_NOTE.format(light=bench.load_ff, heavy=bench.heavy_ff, wire=WIRE_FF_PER_UM,
-                                extra=(bench.heavy_ff - bench.load_ff) / WIRE_FF_PER_UM,
-                                equal=EQUAL, y_heavy=Y_HEAVY, y_n_heavy=Y_N_HEAVY)
+                                extra=(bench.heavy_ff - bench.load_ff) / WIRE_FF_PER_UM, copies=copies)
+        if bench.evaluate_step is not None:
+            note += (f" Each cycle's steps last {' , '.join(f'{length * 1e9:g}' for length in bench.lengths)} ns"
+                     f", evaluate being the second.").replace(" , ", ", ")
         note = "\n".join(f"* {line}" for line in textwrap.wrap(note, 92))
         supply = "* one supply per copy, the only sources whose energy is counted"
     else:
@@ -356,7 +420,9 @@ def own_deck(bench, run_dir, netlist, corner):
 
 
 def read_copies(text):
-    """Cell name, ports and loads of each copy that a deck instantiates."""
+    """Cell name, ports and output loads of each copy that a deck instantiates.
+
+    A node named after the copy is one of its outputs, or its supply."""
     names = "|".join(COPY_NAMES)
     found = {}
     for line in text.splitlines():
@@ -367,15 +433,21 @@ def read_copies(text):
         name = match.group(1).lower()
         if name in found:
             raise EnergyError(f"the deck instantiates copy {name} twice")
-        nodes = {f"{name}_vdd": "VDD", "0": "VSS", f"{name}_y": "Y", f"{name}_y_n": "Y_N"}
-        ports = [nodes.get(word.lower(), word.upper()) for word in words[1:-1]]
-        loads = []
-        for node in (f"{name}_y", f"{name}_y_n"):
-            load = re.search(rf"(?im)^c{node}\s+{node}\s+0\s+({NUMBER})f\s*$", text)
-            if not load:
-                raise EnergyError(f"the deck has no load capacitor on {node} of copy {name}")
-            loads.append(float(load.group(1)))
-        found[name] = (words[-1], ports, tuple(loads))
+        ports, loads = [], {}
+        for word in (word.lower() for word in words[1:-1]):
+            if word == "0":
+                ports.append("VSS")
+            elif word.startswith(f"{name}_"):
+                ports.append(word.removeprefix(f"{name}_").upper())
+                if word == f"{name}_vdd":
+                    continue
+                load = re.search(rf"(?im)^c{word}\s+{word}\s+0\s+({NUMBER})f\s*$", text)
+                if not load:
+                    raise EnergyError(f"the deck has no load capacitor on {word} of copy {name}")
+                loads[ports[-1]] = float(load.group(1))
+            else:
+                ports.append(word.upper())
+        found[name] = (words[-1], ports, loads)
     return found
 
 
@@ -390,11 +462,17 @@ def read_deck_bench(text):
         cells = {cell for cell, *_ in copies.values()}
         if len(cells) != 1:
             raise EnergyError(f"the copies instantiate different cells: {', '.join(sorted(cells))}")
-        subckt, ports, (light, _) = copies[EQUAL]
-        bench = cell_bench(subckt, ports, load_ff=light, heavy_ff=copies[Y_HEAVY][2][0])
+        subckt, ports, loads = copies[EQUAL]
+        first = cell_bench(subckt, ports).pairs[0]
+        for name in (EQUAL, Y_HEAVY):
+            if first not in copies[name][2]:
+                raise EnergyError(f"copy {name} has no output node {name}_{first.lower()}")
+        bench = cell_bench(subckt, ports, load_ff=loads[first], heavy_ff=copies[Y_HEAVY][2][first])
         for copy in bench.copies:
-            if copies[copy.name][1] != ports or copies[copy.name][2] != copy.loads:
-                raise EnergyError(f"copy {copy.name} has loads {copies[copy.name][2]} fF or ports "
+            found = copies[copy.name][2]
+            if copies[copy.name][1] != ports or found != dict(zip(bench.outputs, copy.loads)):
+                shown = tuple(found.get(pin) for pin in bench.outputs)
+                raise EnergyError(f"copy {copy.name} has loads {shown} fF or ports "
                                   f"that do not match a bench of {bench.load_ff:g} and "
                                   f"{bench.heavy_ff:g} fF")
         measured = len(re.findall(rf"(?im)^\.measure\s+tran\s+q_{EQUAL}_\d+\s", text))
@@ -414,6 +492,20 @@ def read_deck_bench(text):
         raise EnergyError("the deck has no .tran line with a stop time and a maximum step")
     bench.tmax = float(match.group(2))
     bench.step = float(match.group(1)) / (bench.style.steps * len(bench.values))
+
+    # A longer evaluate step shows in the first peak window, which spans cycle 1's evaluate.
+    peak = re.search(rf"(?im)^\.measure\s+tran\s+peak_{EQUAL}_\w+_1\s+max\s+\S+\s+from=({NUMBER})\s+to=({NUMBER})\s*$",
+                     text)
+    if peak:
+        cycle = float(match.group(1)) / len(bench.values)
+        start, end = float(peak.group(1)), float(peak.group(2))
+        step, evaluate_step = start - cycle, end - start
+        if not math.isclose(step, evaluate_step, rel_tol=1e-6):
+            if not 0 < step < evaluate_step or not math.isclose((bench.style.steps - 1) * step + evaluate_step,
+                                                                cycle, rel_tol=1e-6):
+                raise EnergyError(f"the first evaluate window {start:.9g} to {end:.9g} s does not fit "
+                                  f"cycles of {cycle:.9g} s")
+            bench.step, bench.evaluate_step = step, evaluate_step
     return bench
 
 
@@ -559,11 +651,14 @@ def worst_delay(delays):
 
 @dataclass
 class CopyResult:
+    """One copy's figures per cycle. A cycle's delay is the worst of its output pairs, whose own
+    delays pair_delays holds by true-rail name."""
     name: str
     energies: list
     integrated: list
     flags: list
     delays: list
+    pair_delays: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -609,6 +704,14 @@ class Result:
         if worst_delay(equal.delays) is not None:
             figures["delay_ps"] = worst_delay(equal.delays) * 1e12
 
+        # each pair's worst delay, for a cell with several
+        if len(self.bench.pairs) > 1:
+            for pair in self.bench.pairs:
+                if pair not in equal.pair_delays:
+                    raise EnergyError(f"the run has no delays of output pair {pair}")
+                if worst_delay(equal.pair_delays[pair]) is not None:
+                    figures[f"delay_{pair.lower()}_ps"] = worst_delay(equal.pair_delays[pair]) * 1e12
+
         figures["ned_unequal_pct"] = ned_unequal(energies, [copy.energies for copy in unequal])
         for copy in unequal:
             figures |= {
@@ -623,11 +726,11 @@ class Result:
 
 
 def cycle_delays(data, bench, expected, vdd, copy):
-    """Per cycle, the 50 % delay of the copy's correct output inside evaluate, or None."""
+    """Per output pair and cycle, the 50 % delay of the copy's correct rail inside evaluate, or None."""
     time = data["time"]
     clock = bench.style.clock
-    delays = []
-    for cycle, (value, bit) in enumerate(zip(bench.values[1:], expected), start=1):
+    delays = {pair: [] for pair in bench.pairs}
+    for cycle, (value, bits) in enumerate(zip(bench.values[1:], expected), start=1):
         start, end = bench.evaluate(cycle)
         edges = [rising_edge(time, data[f"v({clock.lower()})"], vdd / 2, start, end)]
         if edges[0] is None:
@@ -645,9 +748,11 @@ def cycle_delays(data, bench, expected, vdd, copy):
                 raise EnergyError(f"the valid rail of {name} does not rise in evaluate of cycle {cycle}")
 
         # an output that rises before its last input did not evaluate them
-        output = data[f"v({copy.output(OUTPUT if bit else OUTPUT + '_N')})"]
-        arrival = rising_edge(time, output, vdd / 2, start, end)
-        delays.append(arrival - max(edges) if arrival is not None and arrival > max(edges) else None)
+        last = max(edges)
+        for pair, bit in zip(bench.pairs, protocol.expected_pairs(bits, cycle)):
+            output = data[f"v({copy.output(pair if bit else pair + '_N')})"]
+            arrival = rising_edge(time, output, vdd / 2, start, end)
+            delays[pair].append(arrival - last if arrival is not None and arrival > last else None)
     return delays
 
 
@@ -683,14 +788,16 @@ def analyse(run_dir, vdd, deck_name, log_name):
         energies, integrated = cycle_energies(charges[0], data, bench, vdd, f"i({SUPPLY})")
         return Result(bench, vdd, [CopyResult(CAPACITOR, energies, integrated, [], [])])
 
-    expected = protocol.expected_values(bench.subckt, bench.values[1:])
+    expected = protocol.expected_values(bench.subckt, bench.values[1:], bench.pairs)
     results = []
     for copy, deck, found, charge in zip(copies, decks, levels, charges):
         energies, integrated = cycle_energies(charge, data, bench, vdd, copy.current)
         flags = protocol.eval_flags(found, expected, vdd, protocol.parse_peaks(text, deck))
-        delays = cycle_delays(data, bench, expected, vdd, copy)
-        flags = [flag or delay is None for flag, delay in zip(flags, delays)]
-        results.append(CopyResult(copy.name, energies, integrated, flags, delays))
+        pair_delays = cycle_delays(data, bench, expected, vdd, copy)
+        cycles = list(zip(*pair_delays.values()))
+        flags = [flag or None in delays for flag, delays in zip(flags, cycles)]
+        delays = [worst_delay(delays) for delays in cycles]
+        results.append(CopyResult(copy.name, energies, integrated, flags, delays, pair_delays))
     return Result(bench, vdd, results)
 
 
@@ -737,11 +844,14 @@ def deck_main(argv=None, prog="pivotrail energy-deck"):
     parser.add_argument("--out", required=True)
     parser.add_argument("--tmax", type=float, default=TMAX * 1e12, help="maximum time step (ps)")
     parser.add_argument("--step", type=float, default=STEP * 1e9, help="length of each protocol step (ns)")
+    parser.add_argument("--evaluate-step", type=float, help="length of the evaluate step, if longer (ns)")
     parser.add_argument("--load", type=float, default=LOAD_FF, help="light load of an output (fF)")
     parser.add_argument("--heavy", type=float, default=HEAVY_FF, help="heavy load of an output (fF)")
     args = parser.parse_args(argv)
 
     options = {"tmax": args.tmax * 1e-12, "step": args.step * 1e-9}
+    if args.evaluate_step is not None:
+        options["evaluate_step"] = args.evaluate_step * 1e-9
     if args.cell == CAPACITOR:
         bench = capacitor_bench(**options)
     else:
@@ -766,6 +876,8 @@ def main(argv=None, prog="python -m pivotrail.energy"):
     running.add_argument("--run-dir", required=True)
     running.add_argument("--corner", default="mos_tt", choices=sorted(protocol.CORNERS))
     running.add_argument("--tmax", type=float, default=TMAX * 1e12, help="maximum time step (ps)")
+    running.add_argument("--step", type=float, default=STEP * 1e9, help="length of each protocol step (ns)")
+    running.add_argument("--evaluate-step", type=float, help="length of the evaluate step, if longer (ns)")
     args = parser.parse_args(argv)
 
     try:
@@ -784,7 +896,10 @@ def main(argv=None, prog="python -m pivotrail.energy"):
         else:
             if bool(args.netlist) != bool(args.cell):
                 parser.error("give both a netlist and a cell, or neither for the capacitor bench")
-            result = simulate(args.run_dir, args.netlist, args.cell, args.corner, tmax=args.tmax * 1e-12)
+            options = {"tmax": args.tmax * 1e-12, "step": args.step * 1e-9}
+            if args.evaluate_step is not None:
+                options["evaluate_step"] = args.evaluate_step * 1e-9
+            result = simulate(args.run_dir, args.netlist, args.cell, args.corner, **options)
         figures = result.figures()
     except ProtocolError as error:
         print(f"energy {args.command} failed: {error}", file=sys.stderr)

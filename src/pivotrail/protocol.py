@@ -26,12 +26,20 @@ DISCHARGE_STEPS = (0, 0, 1, 1)
 # SABL clock per step of one data cycle: precharge, evaluate
 CLK_STEPS = (0, 1)
 
-# true-rail function per cell family, by the name part after pvr_tdpl_ or pvr_sabl_
+# true-rail function of each output pair per cell family, by the name part after pvr_tdpl_ or pvr_sabl_
 FUNCTIONS = {
-    "inv": lambda value: 1 - value["A"],
-    "and2": lambda value: value["A"] & value["B"],
-    "xor2": lambda value: value["A"] ^ value["B"],
+    "inv": {"Y": lambda value: 1 - value["A"]},
+    "and2": {"Y": lambda value: value["A"] & value["B"]},
+    "xor2": {"Y": lambda value: value["A"] ^ value["B"]},
+    "fa": {
+        "S": lambda value: value["A"] ^ value["B"] ^ value["CI"],
+        "CO": lambda value: (value["A"] & value["B"]) | (value["CI"] & (value["A"] | value["B"])),
+    },
 }
+
+# The ports alone do not say which rail pairs are outputs, and a bench rebuilt from a deck has no
+# Verilog model at hand, so the outputs are the pairs that some function above names.
+OUTPUT_PAIRS = tuple(dict.fromkeys(pair for outputs in FUNCTIONS.values() for pair in outputs))
 
 # signal wire per um, the value of OpenROAD-flow-scripts' setRC.tcl for this kit (fF)
 WIRE_FF_PER_UM = 0.173
@@ -114,17 +122,27 @@ def read_ports(netlist, subckt):
     raise ProtocolError(f"no .subckt {subckt} in {netlist}")
 
 
-def pwl(levels, step, edge, high, delay=0.0, late_edge=None):
+def step_start(index, step, lengths=None):
+    """Start time of step `index`, where every step lasts `step`, or each cycle's steps last
+    `lengths` in turn."""
+    if lengths is None:
+        return index * step
+    cycle, place = divmod(index, len(lengths))
+    return cycle * sum(lengths) + sum(lengths[:place])
+
+
+def pwl(levels, step, edge, high, delay=0.0, late_edge=None, lengths=None):
     """PWL pairs for a signal that holds levels[k] during step k.
 
     With `delay`, a change into an evaluate step (the second of each cycle) starts that much
-    later and takes `late_edge`, as an input from a slow upstream gate would.
+    later and takes `late_edge`, as an input from a slow upstream gate would. With `lengths`, the
+    steps of each cycle last those times in turn.
     """
     points = [(0.0, levels[0] * high)]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
             late = index % 4 == 1
-            start = index * step + (delay if late else 0.0)
+            start = step_start(index, step, lengths) + (delay if late else 0.0)
             points.append((start, levels[index - 1] * high))
             points.append((start + (late_edge if late and late_edge else edge), levels[index] * high))
     return " ".join(f"{time:.9g} {volt:.6g}" for time, volt in points)
@@ -361,15 +379,26 @@ def level_value(level):
     return float(level)
 
 
+def expected_pairs(bits, cycle):
+    """The expected true-rail levels of a cycle as a tuple, one per output pair."""
+    found = (bits,) if isinstance(bits, int) else bits
+    if not isinstance(found, (tuple, list)) or not found:
+        raise ProtocolError(f"cycle {cycle} expects {bits!r}, not 0 or 1 per output pair")
+    for bit in found:
+        if bit not in (0, 1):
+            raise ProtocolError(f"cycle {cycle} expects {bit!r}, not 0 or 1")
+    return tuple(found)
+
+
 def eval_flags(levels, expected, vdd, peaks=None):
     """Per cycle, whether the cycle is an evaluation error.
 
-    levels holds one (true rail, complement rail) pair per cycle, taken at the
-    end of evaluate, and expected the true-rail value. The correct rail must be
-    above 0.9 vdd and the other below 0.1 vdd. With peaks, the highest level of
-    each rail over the evaluate step, the other rail must also have stayed below
-    0.1 vdd the whole time, because a downstream gate already evaluating would
-    act on a pulse.
+    levels holds the output levels of each cycle at the end of evaluate, the true rail and then
+    the complement of each output pair in turn. expected holds the true-rail value of each pair,
+    a bare 0 or 1 for a cell with one pair. In every pair the correct rail must be above 0.9 vdd
+    and the other below 0.1 vdd. With peaks, the highest level of each rail over the evaluate
+    step, the other rail must also have stayed below 0.1 vdd the whole time, because a downstream
+    gate already evaluating would act on a pulse. A cycle fails when any of its pairs fails.
     """
     if not levels or not expected:
         raise ProtocolError("no cycles to check")
@@ -381,20 +410,26 @@ def eval_flags(levels, expected, vdd, peaks=None):
         raise ProtocolError(f"supply {vdd!r} is not positive")
 
     flags = []
-    for cycle, (pair, bit) in enumerate(zip(levels, expected), start=1):
-        if pair is None or len(pair) != 2:
-            raise ProtocolError(f"cycle {cycle} has no level pair: {pair!r}")
-        if bit not in (0, 1):
-            raise ProtocolError(f"cycle {cycle} expects {bit!r}, not 0 or 1")
-        true_rail, complement = (level_value(level) for level in pair)
-        high, low = (true_rail, complement) if bit else (complement, true_rail)
-        bad = not (high > 0.9 * vdd and low < 0.1 * vdd)
+    for cycle, (found, bits) in enumerate(zip(levels, expected), start=1):
+        bits = expected_pairs(bits, cycle)
+        width = 2 * len(bits)
+        if found is None or len(found) != width:
+            raise ProtocolError(f"cycle {cycle} has no level pair for each output pair: {found!r}")
+        rails = [level_value(level) for level in found]
         if peaks is not None:
-            peak = peaks[cycle - 1]
-            if peak is None or len(peak) != 2:
-                raise ProtocolError(f"cycle {cycle} has no peak pair: {peak!r}")
-            false_peak = level_value(peak[1] if bit else peak[0])
-            bad = bad or not false_peak < 0.1 * vdd
+            top = peaks[cycle - 1]
+            if top is None or len(top) != width:
+                raise ProtocolError(f"cycle {cycle} has no peak pair for each output pair: {top!r}")
+            tops = [level_value(level) for level in top]
+
+        bad = False
+        for index, bit in enumerate(bits):
+            true_rail, complement = rails[2 * index:2 * index + 2]
+            high, low = (true_rail, complement) if bit else (complement, true_rail)
+            bad = bad or not (high > 0.9 * vdd and low < 0.1 * vdd)
+            if peaks is not None:
+                false_peak = tops[2 * index + 1] if bit else tops[2 * index]
+                bad = bad or not false_peak < 0.1 * vdd
         flags.append(bad)
     return flags
 
@@ -404,13 +439,29 @@ def eval_errors(levels, expected, vdd, peaks=None):
     return sum(eval_flags(levels, expected, vdd, peaks))
 
 
-def expected_values(subckt, values):
-    """True-rail output per cycle, from the cell name."""
+def cell_functions(subckt):
+    """True-rail function of each output pair, from the cell name."""
     match = re.fullmatch(r"pvr_(?:tdpl|sabl)_([a-z0-9]+)_\d+", subckt)
     if not match or match.group(1) not in FUNCTIONS:
         raise ProtocolError(f"no protocol function known for {subckt}")
-    function = FUNCTIONS[match.group(1)]
-    return [function(value) for value in values]
+    return FUNCTIONS[match.group(1)]
+
+
+def expected_values(subckt, values, pairs=None):
+    """True-rail output per cycle, from the cell name.
+
+    A cell with one output pair gets one level per cycle. A cell with several, or a call that
+    names the pairs, gets a tuple per cycle with one level per pair, in the order of `pairs`.
+    """
+    functions = cell_functions(subckt)
+    if pairs is None:
+        if len(functions) == 1:
+            (function,) = functions.values()
+            return [function(value) for value in values]
+        pairs = tuple(functions)
+    if sorted(pairs) != sorted(functions):
+        raise ProtocolError(f"{subckt} has the output pairs {', '.join(functions)}, not {', '.join(pairs)}")
+    return [tuple(functions[pair](value) for pair in pairs) for value in values]
 
 
 def simulate(run_dir, netlist, subckt, values, **options):

@@ -6,7 +6,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from .characterise import BUILD, CORNERS, GATES, OUTPUTS, PINS, ROOT, CharacteriseError, library_of
+from .characterise import BUILD, CORNERS, GATES, OUTPUTS, PINS, ROOT, CharacteriseError, known_cells, library_of
 from .sequential import CELLS
 
 # The nominal point is one TDPL input pin and 5 um of wire (2.6 fF), driven by a 60 ps edge, which
@@ -143,7 +143,7 @@ def view_text(library, name, command):
 def main(argv=None, prog="python -m pivotrail.verilog"):
     from . import liberty
 
-    every = list(GATES) + list(CELLS)
+    every = known_cells()
     parser = argparse.ArgumentParser(prog=prog, description="Write Verilog views with specify "
                                      "delays and timing checks from the tt Liberty.")
     parser.add_argument("cells", nargs="*", help=f"default: {' '.join(every)}")
