@@ -1158,7 +1158,7 @@ def test_fa_run(fa_folder):
 
 
 def test_fa_expected_cycles():
-    # the sequence runs 000, 000, 001, 010, 011, ... after the warm-up cycle
+    # after the warm-up cycle (000) the sequence runs 000, 001, 000, 010, 000, 011, ...
     bench = energy.cell_bench(FA, FA_PORTS)
     expected = fa_expected()
     for cycle, value in enumerate(bench.values[1:]):

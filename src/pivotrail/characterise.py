@@ -265,8 +265,8 @@ class Gate:
 
 def clock_cycles(inputs):
     """Every value with every lead input and every count of rails before CLK. Where all rails
-    arrive before CLK, or the gate has one input, the lead input changes no state that is timed,
-    so the first input leads."""
+    arrive before CLK, or the gate has one input, the order of the rails changes no state that an
+    arc starts from, because no output moves while CLK is low, so the first input leads."""
     cycles = []
     for value in itertools.product((0, 1), repeat=len(inputs)):
         for before in range(len(inputs) + 1):
