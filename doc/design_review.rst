@@ -158,14 +158,14 @@ Findings of later work
        also joined a pin next to the net's own internal Metal2, which the LEF gave as an
        obstruction, leaving a 0.04 um jog.
      - high
-     - The block's PDN feeds the Metal1 followpins from a Metal4/Metal5 ring around the core and
-       puts no strap over the rows. The LEF gives each signal pin every Metal1 and Metal2 shape
-       that its net reaches through Via1, so the router sees the net's own wires as the pin. A
-       larger block will need straps, and with them a cell column that keeps Metal2 free under
-       each strap. That is listed with the slice block.
-     - ``tests/test_lef.py``; the two-gate block, rerun with both changes, passed the routed
-       check (DRC and LVS clean).
-     - fixed in the two-gate block; the central block is still to come
+     - The LEF gives each signal pin every Metal1 and Metal2 shape that its net reaches through
+       Via1, so the router sees the net's own wires as the pin. Blocks keep every cell out from
+       under the PDN's via stacks with the placement blockages of
+       ``block/common/strap_blockages.tcl``, run after the PDN (U3).
+     - ``tests/test_lef.py``; the two-gate block, rerun with the LEF change and no strap over the
+       rows, passed the routed check (DRC and LVS clean). The central block with straps and the
+       ``no_strap_blockages`` fault (U3).
+     - fixed
    * - R13
      - The sign-off liberty check asked for EVAL falling to Y and Y_N while DISCHARGE is low,
        which the protocol never does, so the first Liberty of the TDPL gates was incomplete.
@@ -309,6 +309,23 @@ Findings of later work
      - ``runs/ci-cost.md``; the excess stands in ``signoff/pending``.
      - open
 
+   * - R25
+     - A block written outside the project from the README alone read the cell LEFs with a wildcard, which
+       put the site LEF after two cells (``ODB-0186 macro pvr_cel2_1 references unknown site
+       pvr_site_dh``, then ``DPL-0036 Detailed placement failed``). The README named no ORFS
+       variable, no track file, no PDN rule and no schematics for LVS.
+     - medium
+     - The README section "Using the cells in a block" lists every variable with its value and
+       reason, the LEF order, the strap rule and the schematics for LVS, with
+       ``block/central/config.mk`` as the worked example.
+     - A block of five pvr cells and ten kit cells with the platform's own PDN (core 110 by
+       113 um, three TopMetal1 straps across it), set up from that section alone in a folder
+       outside the repository: the flow ran to its final GDS, no cell stood on a blockage, and
+       the routed check passed (2099 devices). The three gaps that the run showed (the ring's
+       margin, absolute paths, a sign-off configuration for the block) were then added to the
+       section.
+     - fixed
+
 Cases of the second review
 --------------------------
 
@@ -408,3 +425,71 @@ Findings of the review of the second review's changes
      - The gain must be at least 5 % and 0.1 points, with both points rerun at half the step.
      - The sizing proof in CI.
      - to come (sizing loop), listed in ``signoff/pending``
+
+Findings of the review of the turn-3 changes
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 26 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - U1
+     - A CI proof of every sized cell at both corners and two step lengths would cost about 46
+       core-minutes (the adder at tt alone 37.5) and push CI to about 70 minutes on two cores.
+     - high
+     - CI proves the loop on the AND gate only, rerunning its starting point at the bench's step
+       at tt and ss, with its routes committed and the chosen figures read from the same run's
+       sign-off report, in at most 2 core-minutes. The other cells' gains are recorded in
+       ``runs/`` and ``doc/sizing.rst``.
+     - The sizing proof in CI and the two-core record.
+     - not built yet (sizing loop), listed in ``signoff/pending``
+   * - U2
+     - A shortest step of 1.25 times the deepest chain at ss allows 764 ps for an XOR with a
+       heavy Y rail (611 ps at ss), where a 0.8 ns trial already evaluated wrongly.
+     - high
+     - Each cell's shortest step is its bench step (1 ns for the gates, 1.8 ns for the adder),
+       stated in the datasheet. A block's period is the larger of that and 1.25 times its
+       deepest chain at ss.
+     - The energy benches at the bench step (``eval_errors`` rows of every TDPL gate at tt and
+       ss) and the step report at 1, 2 and 4 ns.
+     - covered at the bench step for the gates built so far; the step report is not built yet
+   * - U3
+     - A keep-out band around the middle rail cannot keep the PDN's via stacks off cell Metal2,
+       because ORFS draws the PDN before placement and a stack stands on the rail under every
+       strap. The first central block had no strap over its rows, so its clean routed check
+       proved nothing. With straps and no rule, the placer put ``pvr_phase3_1`` under the VSS
+       strap, and the routed check failed with M2.a (2) and M2.b (1) and with VDD merged into
+       DISCHARGE in LVS.
+     - high
+     - ``block/common/strap_blockages.tcl`` runs after the PDN (``POST_PDN_TCL``) and blocks
+       placement over the Metal2 of every via stack, grown by the Metal2 space and rounded out
+       to whole sites. The central block has a pair of TopMetal1 straps of the platform's width
+       (2.2 um) across the middle of its core, where the placer put a pvr cell without the rule.
+       A strap column cell was not needed, because the blockages keep the same area free
+       without a cell of their own.
+     - The routed check of ``signoff/central.toml`` on every CI run, and the
+       ``no_strap_blockages`` fault, which removes the rule and must fail that check.
+     - covered
+   * - U4
+     - ``ADDITIONAL_SLOW_LIBS`` is read only when ``CORNERS`` is set, and the platform ignores
+       ``ADDITIONAL_LIBS``, so the central block was timed without our cells (worst slack INF).
+     - medium
+     - Every block reads our Liberty through ``ADDITIONAL_TYP_LIBS`` and ``ADDITIONAL_SLOW_LIBS``
+       with ``CORNERS = typ slow``; the README says so.
+     - ``block/common/timing_report.tcl``, run by ``make block``: the worst paths through our
+       cells at typ and slow and the unconstrained endpoints (none), in ``runs/block-central.md``.
+     - covered for the central block; the slice comes later
+   * - U5
+     - A sizing proof at one corner can pass a point that the full objective rejects (tt 2.27 to
+       2.00 reads 1.14, while the real gain is 2.40 to 2.38, 1.008) and fail one it accepts.
+     - medium
+     - The CI proof reruns both corners at the bench's step, which is exactly the objective. The
+       long step is a bound checked in the loop's record.
+     - The sizing proof in CI.
+     - not built yet (sizing loop), listed in ``signoff/pending``

@@ -55,3 +55,37 @@ grid in Metal1, Metal2 and GatPoly, which checks every step against the kit's sp
 Pins are Metal1 bars on a Metal1 track, each covering at least two Metal2 tracks, and their
 labels sit on the Metal1 pin and text layers in the top cell. ``pivotrail access`` counts the
 access points of each pin from the GDS.
+
+Power straps
+------------
+
+A block's PDN drops a via stack from each strap down to every Metal1 rail that the strap
+crosses, and the stack has a Metal2 pad on the rail. The kit's cells keep Metal2 off their rails,
+but ours run Metal2 across the middle VDD rail to join the two rows of devices, and near the
+VSS rails too. ORFS draws the PDN before any cell is placed, so a stack can stand at any x, and
+no keep-out band inside the cell could avoid it.
+
+We therefore keep cells out from under the stacks. ``block/common/strap_blockages.tcl`` runs
+after the PDN (ORFS variable ``POST_PDN_TCL``), reads every via of the supply nets that has a
+Metal2 shape, grows that shape by the Metal2 space (0.21 um) and rounds it out to whole sites,
+and puts a placement blockage there. Global and detailed placement and the filler step all
+respect the blockages. Kit cells are kept out as well, which costs 2.88 um of row for each
+2.2 um TopMetal1 strap in the central block.
+
+The cases we ran on the central block (``make block``, then the routed check of
+``signoff run signoff/central.toml``):
+
+====================================================  =================================================
+Case                                                  Result
+====================================================  =================================================
+Metal4/Metal5 ring only, no strap over the rows       clean, but it shows nothing about straps
+TopMetal1 strap pair across the core, no blockages    ``pvr_phase3_1`` placed under the VSS strap: M2.a
+                                                      (2) and M2.b (1), and VDD merged with DISCHARGE
+                                                      in LVS
+Same straps, ring 0.5 um from the core, blockages     M5.b (2) between the ring and the stacks' Metal5
+                                                      pads on the outer followpins
+Same straps, ring 1.0 um from the core, blockages     clean (66 stacks blocked, no cell under a strap)
+====================================================  =================================================
+
+The other way out, a strap column cell placed under every strap, would keep the same area free
+but adds a cell to draw, sign off and place, so we did not build it.

@@ -60,6 +60,77 @@ Only a last line `SIGNOFF PASS` from `signoff run` means the library is signed o
 `SIGNOFF OPEN` means that some items are not met yet, and every failing item is listed in
 `signoff/pending`. Note that `SIGNOFF OPEN` exits with status 0, so CI passes with open items.
 
+## Using the cells in a block
+
+The cells go into an OpenROAD-flow-scripts (ORFS) design on the `ihp-sg13g2` platform beside the
+kit's standard cells. `block/central/config.mk` is the worked example, and `make block` runs it.
+Run `make build` first, because the GDS is built, not committed. The views come from `views/` (or
+from `build/` after `make`). The variables below go into the design's `config.mk`, with absolute
+paths, because ORFS runs in `$FLOW_HOME` (the example prefixes them with `$(PIVOTRAIL)`, the
+repository root, which `make block` passes in).
+
+| variable | value | why |
+|---|---|---|
+| `ADDITIONAL_LEFS` | `views/lef/pvr_site_dh.lef` first, then `views/lef/<cell>.lef` for each cell | the cell LEFs name the site, so the site LEF must be read before them |
+| `ADDITIONAL_GDS` | `build/gds/<cell>.gds` for each cell | the final GDS merge |
+| `ADDITIONAL_SITES` | `pvr_site_dh` | double-height rows beside the kit's `CoreSite` rows |
+| `ADDITIONAL_TYP_LIBS` | `views/lib/pivotrail_tt_1p20V_25C.lib` and `views/lib/pivotrail_core_tt_1p20V_25C.lib` | timing at tt |
+| `ADDITIONAL_SLOW_LIBS` | `views/lib/pivotrail_ss_1p08V_125C.lib` and `views/lib/pivotrail_core_ss_1p08V_125C.lib` | timing at ss |
+| `CORNERS` | `typ slow` | the platform reads the slow libraries only when this is set |
+| `MAKE_TRACKS` | `block/common/tracks.tcl` | Metal2 tracks every 0.48 um and Metal1 tracks every 0.42 um, offsets 0, which our pins are drawn on |
+| `POST_PDN_TCL` | `block/common/strap_blockages.tcl` | keeps every cell out from under the PDN's via stacks (below) |
+| `SYNTH_NETLIST_FILES` | a structural Verilog netlist | synthesis does not infer dual-rail gates, so our cells are instantiated by hand |
+| `DIE_AREA`, `CORE_AREA` | core origin with x a multiple of 0.48 um and y a multiple of 3.78 um | keeps the pins on the tracks and the rows on the kit's grid |
+
+Note that the platform ignores `ADDITIONAL_LIBS`. A block that used it was placed and routed
+without our timing arcs, and its finish report gave a worst slack of INF. A library whose cells
+have no LEF in the block gives the warning ORD-2056 and those cells are marked dont-use, which
+is harmless.
+
+**Power straps.** Our cells run Metal2 across their rails, and the PDN drops a via stack from
+each strap down to every Metal1 rail it crosses, with a Metal2 pad on the rail. ORFS builds the
+PDN before any cell is placed, so a cell placed under a strap is shorted to the supply (the
+routed check then fails with M2.a and M2.b errors and a merged VDD net in LVS).
+`block/common/strap_blockages.tcl` reads the via stacks that the PDN drew and puts a placement
+blockage over the Metal2 of each, grown by the Metal2 space and rounded out to whole sites. The
+kit's cells are kept out too, so each 2.2 um strap costs 2.88 um of row. The script works with
+the platform's own `pdn.tcl` and with a PDN script of the design's own. The platform's ring needs
+a core of 100 um or more and 16.5 um of die outside the core on every side (offset 4.5 um, two
+5 um rings 2 um apart), or the PDN stops with PDN-0351. The central block is smaller, so it uses
+its own PDN (`block/central/pdn.tcl`: a Metal4/Metal5 ring, Metal1 followpins and a pair of
+TopMetal1 straps 2.2 um wide across the middle of the core).
+
+**Timing.** Every TDPL gate must be driven by `pvr_phase3_1` (or by controls that follow the
+same Gray order), and a block's CLK period must be at least the shortest step of its cells (1 ns
+for the gates, 1.8 ns for the full adder). `block/common/timing_report.tcl` writes the worst
+paths through our cells at each corner and any unconstrained endpoint; `make block` runs it on
+the central block.
+
+**DRC and LVS.** The block's netlist needs the subcircuits of our cells, which are the
+hand-written schematics `cells/<cell>/<cell>.spice`, beside the kit's CDL. The flow's own
+`make lvs` does not run as installed, so we check a block with `signoff run` on a configuration
+with a `[routed]` entry, as `signoff/central.toml` does for the central block. A block of your
+own needs only this much:
+
+```
+kind = "cells"
+kit = "ihp-sg13g2"
+
+[library]
+cells = ["pvr_phase3_1", "pvr_tdpl_xor2_1"]      # the pvr cells that the block uses
+layout = "/path/to/pivot-rail/build/gds/{cell}.gds"
+schematic = "/path/to/pivot-rail/cells/{cell}/{cell}.spice"
+lef = ["/path/to/pivot-rail/views/lef/{cell}.lef", "/path/to/pivot-rail/views/lef/pvr_site_dh.lef"]
+verilog = "/path/to/pivot-rail/cells/{cell}/{cell}.v"
+joined = ["VSS"]
+
+[routed]
+odb = "work/results/ihp-sg13g2/myblock/base/6_final.odb"
+gds = "work/results/ihp-sg13g2/myblock/base/6_final.gds"
+```
+
+and `signoff run myblock.toml --only routed` runs the kit's DRC and LVS on the block.
+
 ## Tools
 
 | tool | version | found through |
