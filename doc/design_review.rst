@@ -49,7 +49,7 @@ Findings of the design review
      - Every bench cycle checks, just before DISCHARGE rises, that the correct output is above
        0.9 VDD and the other below 0.1 VDD; delay is timed only to the correct output inside
        evaluate; the sizing loop rejects any candidate with an error.
-     - ``eval_errors`` in ``src/pivotrail/protocol.py`` and ``src/pivotrail/energy.py`` with
+     - ``eval_errors`` in ``src/pivotrail/simulation/protocol.py`` and ``src/pivotrail/simulation/energy.py`` with
        their tests; the ``and2_eval_errors`` and ``xor2_eval_errors`` rows at tt and ss after
        extraction; ``tests/cases/energy-wrong-rail.spice``, on which the bench counts 16 errors
        while its spread stays flat. The same rows for the TDPL inverter and the SABL gates in

@@ -6,9 +6,9 @@ import re
 import klayout.db as db
 import pytest
 
-from pivotrail import access
-from pivotrail.access import AccessError, count, free_spans, kit_path, main, points, read_tech
-from pivotrail.layers import LAYERS
+from pivotrail.layout import access
+from pivotrail.layout.access import AccessError, count, free_spans, kit_path, main, points, read_tech
+from pivotrail.layout.layers import LAYERS
 
 # Metal1 bar on the track y = 0.84 whose height equals the Via1_XX enclosure (0.21). The XX
 # enclosure is 0.29 wide, so the Metal2 tracks x = 0.48 and 0.96 fit exactly at both ends

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from pivotrail import compare
-from pivotrail.compare import CompareError, main
+from pivotrail.views import compare
+from pivotrail.views.compare import CompareError, main
 
 CASES = Path(__file__).parent / "cases" / "compare"
 CENTRAL = CASES / "central.csv"

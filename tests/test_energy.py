@@ -9,8 +9,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pivotrail import energy, lef, protocol
-from pivotrail.energy import CopyResult, EnergyError, Result, ned, ned_unequal, nsd, route_mismatch
+from pivotrail.simulation import energy
+from pivotrail.layout import lef
+from pivotrail.simulation import protocol
+from pivotrail.simulation.energy import CopyResult, EnergyError, Result, ned, ned_unequal, nsd, route_mismatch
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"

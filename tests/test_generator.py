@@ -2,7 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from pivotrail import cli, generator, schematic
+from pivotrail import cli
+from pivotrail.layout import generator
+from pivotrail.layout import schematic
 
 CASES = Path(__file__).parent / "cases" / "generator"
 

@@ -1,6 +1,6 @@
 import pytest
 
-from pivotrail import layers
+from pivotrail.layout import layers
 
 
 def test_kit_map_matches_fallback():

@@ -1,9 +1,9 @@
 import klayout.db as db
 import pytest
 
-from pivotrail import lef
-from pivotrail.layers import LAYERS
-from pivotrail.template import HEIGHT
+from pivotrail.layout import lef
+from pivotrail.layout.layers import LAYERS
+from pivotrail.layout.template import HEIGHT
 
 
 def write_cell(tmp_path, shapes, labels):

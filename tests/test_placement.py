@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from pivotrail import placement
-from pivotrail.placement import PlacementError, main, read_def
+from pivotrail.layout import placement
+from pivotrail.layout.placement import PlacementError, main, read_def
 
 CASES = Path(__file__).parent / "cases"
 GOOD = CASES / "placement-good.def"

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from pivotrail.protocol import (
+from pivotrail.simulation.protocol import (
     SABL,
     TDPL,
     ProtocolError,

@@ -8,9 +8,11 @@ from pathlib import Path
 
 import pytest
 
-from pivotrail import characterise as char
-from pivotrail import sequential as seq
-from pivotrail.characterise import CORNERS, LOADS, SLEWS, CharacteriseError, Grid
+from pivotrail.simulation import characterise as char
+from pivotrail.simulation import sequential as seq
+from pivotrail.simulation import libraries as library_sets
+from pivotrail.simulation.characterise import CORNERS
+from pivotrail.simulation.tables import LOADS, SLEWS, CharacteriseError, Grid
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -30,7 +32,7 @@ def bench(cell, name, corner="tt"):
 
 @pytest.fixture(scope="module")
 def libraries():
-    from pivotrail import liberty
+    from pivotrail.views import liberty
 
     missing = [str(path.relative_to(ROOT)) for path in LIBS.values() if not path.is_file()]
     assert not missing, f"no committed Liberty at {', '.join(missing)}"
@@ -246,7 +248,7 @@ def test_quiet_edge_runs_the_slews_at_the_lightest_load():
 
 
 def test_controller_tables_reach_a_row_of_gates(libraries):
-    from pivotrail import liberty
+    from pivotrail.views import liberty
 
     # eight TDPL gates and 40 um of wire load DISCHARGE with 51 fF
     for library in libraries.values():
@@ -263,7 +265,7 @@ def test_pulse_comes_from_two_sources_in_series():
 # tables, lookups and inputs
 
 def test_table_point_just_past_the_range_is_refused(libraries):
-    from pivotrail import liberty
+    from pivotrail.views import liberty
 
     for name, cell in seq.CELLS.items():
         for _, _, _, table in liberty.tables(libraries["tt"], name, "cell_fall"):
@@ -277,7 +279,7 @@ def test_table_point_just_past_the_range_is_refused(libraries):
 
 
 def test_constraint_off_its_index_is_refused():
-    from pivotrail import verilog
+    from pivotrail.views import verilog
 
     index = seq.CONSTRAINT_SLEWS
     assert verilog.at_index(index, [1, 2, 3], index[1]) == 2
@@ -287,7 +289,7 @@ def test_constraint_off_its_index_is_refused():
 
 
 def test_garbled_constraint_table_fails(tmp_path):
-    from pivotrail import liberty
+    from pivotrail.views import liberty
 
     text = LIBS["tt"].read_text()
     start = text.index("fall_constraint (pulse_template_3)")
@@ -302,11 +304,11 @@ def test_garbled_constraint_table_fails(tmp_path):
 
 def test_unknown_cell_fails():
     with pytest.raises(CharacteriseError, match="no model is known for pvr_none_1"):
-        char.characterise(["pvr_none_1"], CORNERS["tt"], 1)
+        library_sets.characterise(["pvr_none_1"], CORNERS["tt"], 1)
 
 
 def test_specify_without_a_liberty_fails(tmp_path, capsys):
-    from pivotrail import verilog
+    from pivotrail.views import verilog
 
     assert verilog.main(["--lib", str(tmp_path / "none.lib"), "--out", str(tmp_path)]) == 1
     assert "no Liberty" in capsys.readouterr().err
@@ -317,13 +319,13 @@ def test_specify_without_a_liberty_fails(tmp_path, capsys):
 # the committed views
 
 def cell_group(library, name):
-    from pivotrail import liberty
+    from pivotrail.views import liberty
 
     return liberty.cell_of(library, name)
 
 
 def timing_groups(cell):
-    from pivotrail import liberty
+    from pivotrail.views import liberty
 
     for pin in cell.get_groups("pin"):
         for timing in pin.get_groups("timing"):
@@ -332,7 +334,7 @@ def timing_groups(cell):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_c_element_liberty(libraries, corner):
-    from pivotrail import liberty
+    from pivotrail.views import liberty
 
     cell = cell_group(libraries[corner], "pvr_cel2_1")
     (table,) = cell.get_groups("statetable")
@@ -350,7 +352,7 @@ def test_c_element_liberty(libraries, corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_controller_liberty(libraries, corner):
-    from pivotrail import liberty
+    from pivotrail.views import liberty
 
     cell = cell_group(libraries[corner], "pvr_phase3_1")
     assert [group.args for group in cell.get_groups("ff")] == [["IQE", "IQNE"], ["IQD", "IQND"]]
@@ -398,7 +400,7 @@ def specify_of(name):
 
 
 def test_specify_paths_are_the_nominal_table_entries(libraries):
-    from pivotrail import verilog
+    from pivotrail.views import verilog
 
     for name in seq.CELLS:
         block = specify_of(name)
@@ -420,7 +422,8 @@ def test_controller_paths_are_edge_sensitive():
 
 def test_timing_checks_are_the_nominal_limits(libraries):
     """The sign-off liberty check reads path delays, $setup and $hold only, so these are held here."""
-    from pivotrail import liberty, verilog
+    from pivotrail.views import liberty
+    from pivotrail.views import verilog
 
     block = specify_of("pvr_phase3_1")
     limits = {(pin, kind, edge): verilog.at_index(index, values, verilog.NOMINAL_SLEW)
@@ -462,7 +465,7 @@ def run_hand_deck(deck, names):
 
 
 def entry(library, name, kind, pin, related, when=None):
-    from pivotrail import liberty
+    from pivotrail.views import liberty
 
     found = [table for output, source, condition, table in liberty.tables(library, name, kind)
              if (output, source) == (pin, related) and when in (None, condition)]

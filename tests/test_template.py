@@ -4,8 +4,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from pivotrail import cli, template
-from pivotrail.layers import LAYERS
+from pivotrail import cli
+from pivotrail.layout import template
+from pivotrail.layout.layers import LAYERS
 
 CASES = Path(__file__).parent / "cases" / "generator"
 HEIGHT = 7560

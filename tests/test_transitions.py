@@ -2,8 +2,8 @@
 
 import pytest
 
-from pivotrail import energy
-from pivotrail.transitions import code, matrix
+from pivotrail.simulation import energy
+from pivotrail.simulation.transitions import code, matrix
 
 NAMES = ["A", "B"]
 

@@ -1,7 +1,7 @@
 import klayout.db as db
 
-from pivotrail.geometry import Layout
-from pivotrail.wiring import fill_notches, regions
+from pivotrail.layout.geometry import Layout
+from pivotrail.layout.wiring import fill_notches, regions
 
 
 def neck_widths(layout, layer):

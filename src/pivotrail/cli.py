@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import generator, template
+from .layout import generator, template
 
 ROOT = generator.ROOT
 BUILD = ROOT / "build"
@@ -18,7 +18,7 @@ def cell_names():
 
 
 def build(names, kit, cells=generator.CELLS, out=BUILD, rewrite=False):
-    from . import gds, lef
+    from .layout import gds, lef
 
     (out / "lef").mkdir(parents=True, exist_ok=True)
     (out / "lef" / f"{template.SITE}.lef").write_text(template.site_lef())
@@ -33,8 +33,8 @@ def build(names, kit, cells=generator.CELLS, out=BUILD, rewrite=False):
 
 
 def draw_template(sites, png):
-    from . import gds, picture
-    from .geometry import Layout
+    from .layout import gds, picture
+    from .layout.geometry import Layout
 
     layout = Layout("pvr_template", sites * template.SITE_WIDTH, template.HEIGHT)
     template.draw(layout)
@@ -88,28 +88,28 @@ def main(argv=None):
     elif arguments.command == "template":
         draw_template(arguments.sites, ROOT / arguments.png)
     elif arguments.command == "access":
-        from . import access
+        from .layout import access
         return access.main(arguments.rest, prog="pivotrail access")
     elif arguments.command == "placement":
-        from . import placement
+        from .layout import placement
         return placement.main(arguments.rest, prog="pivotrail placement")
     elif arguments.command == "protocol":
-        from . import protocol as bench
+        from .simulation import protocol as bench
         return bench.main(arguments.rest, prog="pivotrail protocol")
     elif arguments.command == "energy-deck":
-        from . import energy
+        from .simulation import energy
         return energy.deck_main(arguments.rest, prog="pivotrail energy-deck")
     elif arguments.command == "characterise":
-        from . import characterise
-        return characterise.main(arguments.rest, prog="pivotrail characterise")
+        from .simulation import libraries
+        return libraries.main(arguments.rest, prog="pivotrail characterise")
     elif arguments.command == "specify":
-        from . import verilog
+        from .views import verilog
         return verilog.main(arguments.rest, prog="pivotrail specify")
     elif arguments.command == "compare":
-        from . import compare
+        from .views import compare
         return compare.main(arguments.rest, prog="pivotrail compare")
     elif arguments.command == "vectors":
-        from . import characterise
+        from .simulation import characterise
         unknown = [name for name in arguments.cells if name not in characterise.GATES]
         if unknown:
             parser.error(f"no protocol is known for {', '.join(unknown)}")

@@ -543,7 +543,7 @@ def format_report(command, netlist, results):
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None, prog="python -m pivotrail.protocol"):
+def main(argv=None, prog="python -m pivotrail.simulation.protocol"):
     parser = argparse.ArgumentParser(prog=prog, description="Run a TDPL cell through the "
                                      "three-phase protocol and write a run report.")
     parser.add_argument("netlist")

@@ -51,7 +51,7 @@ def report(result, names, title):
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None, prog="python -m pivotrail.transitions"):
+def main(argv=None, prog="python -m pivotrail.simulation.transitions"):
     parser = argparse.ArgumentParser(prog=prog, description="Print the transition table of a "
                                      "finished energy bench run (run.sp, run.log and energy.dat).")
     parser.add_argument("run_dir")

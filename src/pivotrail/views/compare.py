@@ -329,7 +329,7 @@ def relative(path):
         return path
 
 
-def main(argv=None, prog="python -m pivotrail.compare"):
+def main(argv=None, prog="python -m pivotrail.views.compare"):
     parser = argparse.ArgumentParser(prog=prog, description="Compare the TDPL gates with the SABL "
                                      "gates and the paper's figures, from the sign-off values.")
     parser.add_argument("--central", default=VALUES[0], help="values.csv of the central sign-off run")

@@ -133,7 +133,7 @@ def report(units, rows, lengths, pairs):
     return "\n".join(lines)
 
 
-def main(argv=None, prog="python -m pivotrail.placement"):
+def main(argv=None, prog="python -m pivotrail.layout.placement"):
     parser = argparse.ArgumentParser(prog=prog, description="Check that every double-height cell of a routed "
                                      "block sits on VSS, VDD and VSS Metal1 followpins, and print the routed "
                                      "lengths of dual-rail pairs.")

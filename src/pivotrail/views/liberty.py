@@ -3,7 +3,8 @@
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from .characterise import DELAY_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT, CharacteriseError, Grid, Table
+from ..simulation.sequential import SequentialResult
+from ..simulation.tables import CONSTRAINT_SLEWS, DELAY_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT, CharacteriseError, Grid, Table
 
 DELAY_TEMPLATE = "delay_template_5x5"
 ENERGY_TEMPLATE = "energy_template_5x5"
@@ -156,8 +157,6 @@ def cell_group(result, grid):
 
 
 def sequential_templates(grid):
-    from .sequential import CONSTRAINT_SLEWS
-
     return [
         group("power_lut_template", [INPUT_ENERGY_TEMPLATE], [
             ("variable_1", "input_transition_time"),
@@ -179,8 +178,6 @@ def sequential_templates(grid):
 def sequential_cell_group(result, grid):
     """A C-element or phase controller: its storage groups, constraints on the input pins, energy
     of the input edges that move no output, and arcs grouped as the cell's Timing says."""
-    from .sequential import CONSTRAINT_SLEWS
-
     cell = result.cell
     grid = Grid(grid.slews, cell.loads)
     edges = {1: ("cell_rise", "rise_transition", "rise_power"), 0: ("cell_fall", "fall_transition", "fall_power")}
@@ -273,8 +270,6 @@ def sequential_cell_group(result, grid):
 
 def library_text(results, corner, command, grid=None, name="pivotrail"):
     """The whole library file, whose first line names the command that wrote it."""
-    from .sequential import SequentialResult
-
     grid = grid or Grid()
     if not results:
         raise CharacteriseError("no cell to write")

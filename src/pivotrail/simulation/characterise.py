@@ -2,15 +2,11 @@
 Liberty views. The TDPL and SABL gates and their protocols are set up here, the sequential cells
 in the sequential module."""
 
-import argparse
 import itertools
 import os
 import re
-import resource
-import shlex
 import shutil
 import subprocess
-import sys
 import threading
 import time
 from collections import Counter
@@ -20,6 +16,7 @@ from pathlib import Path
 from queue import Queue
 
 from .protocol import NUMBER, PDK, read_ports
+from .tables import DELAY_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT, CharacteriseError, Grid, Table
 
 ROOT = Path.cwd()
 BUILD = ROOT / "build"
@@ -28,10 +25,6 @@ BUILD = ROOT / "build"
 PINS = ("A", "A_N", "B", "B_N", "EVAL", "DISCHARGE")
 OUTPUTS = ("Y", "Y_N")
 RAILS = ("A", "A_N", "B", "B_N")
-
-
-class CharacteriseError(Exception):
-    """A characterisation that cannot be trusted."""
 
 
 @dataclass(frozen=True)
@@ -54,33 +47,6 @@ CORNERS = {
     "tt": Corner("tt", "mos_tt", 1.20, 25.0),
     "ss": Corner("ss", "mos_ss", 1.08, 125.0),
 }
-
-# the cells of each library, as the sign-off configurations divide them
-LIBRARIES = {
-    "pivotrail": ("pvr_tdpl_and2_1", "pvr_tdpl_xor2_1", "pvr_cel2_1", "pvr_phase3_1"),
-    "pivotrail_core": ("pvr_tdpl_inv_1", "pvr_sabl_inv_1", "pvr_sabl_and2_1", "pvr_sabl_xor2_1"),
-}
-
-
-def library_of(cell):
-    found = [name for name, cells in LIBRARIES.items() if cell in cells]
-    if len(found) != 1:
-        raise CharacteriseError(f"{cell} belongs to {len(found)} libraries")
-    return found[0]
-
-
-# table index: 20-80 % input slew (ns) and output load (pF)
-SLEWS = (0.01, 0.03, 0.06, 0.12, 0.24)
-LOADS = (0.001, 0.0026, 0.005, 0.01, 0.02)
-
-# Index values must stay inside these, since the settling window and time step are sized for them.
-SLEW_RANGE = (0.005, 0.3)
-LOAD_RANGE = (0.0005, 0.1)
-
-# library thresholds (per cent of the swing)
-DELAY_PCT = 50
-SLEW_LOWER_PCT = 20
-SLEW_UPPER_PCT = 80
 
 # Each vector of a history is held as long as the sign-off tool holds it (2 ns), and is reached by
 # an edge of 50 ps (20-80 %) whose midpoint lies on the step boundary.
@@ -648,24 +614,6 @@ def leakage_states(gate, steps):
 
 # grid
 
-@dataclass(frozen=True)
-class Grid:
-    slews: tuple = SLEWS
-    loads: tuple = LOADS
-
-    def __post_init__(self):
-        for name, index, (low, high) in (("slew", self.slews, SLEW_RANGE), ("load", self.loads, LOAD_RANGE)):
-            if len(index) < 2 or any(later <= earlier for earlier, later in zip(index, index[1:])):
-                raise CharacteriseError(f"the {name} index {index} must rise, with two or more points")
-            outside = [value for value in index if not low <= value <= high]
-            if outside:
-                raise CharacteriseError(f"the {name} index holds {outside[0]:g}, outside {low:g} to {high:g}")
-
-    @property
-    def points(self):
-        return [(slew, load) for slew in self.slews for load in self.loads]
-
-
 def stop_time(corner, slew, load):
     """End (s) of a table run whose event starts at EVENT_START, for a slew (ns) and load (pF)."""
     base, per_pf = SETTLE[corner.name]
@@ -1027,33 +975,6 @@ def run_all(benches, workers, root):
 # from figures to Liberty data
 
 @dataclass
-class Table:
-    """Values over the grid, indexed [slew][load], in ns or pJ."""
-
-    grid: Grid
-    values: list
-
-    def at(self, slew, load):
-        """Interpolate inside the index. A point outside it is refused, not extrapolated."""
-        for name, value, index in (("slew", slew, self.grid.slews), ("load", load, self.grid.loads)):
-            if not index[0] <= value <= index[-1]:
-                raise CharacteriseError(f"{name} {value:g} lies outside the table's "
-                                        f"{index[0]:g} to {index[-1]:g}")
-
-        def bracket(index, value):
-            if value == index[-1]:
-                return len(index) - 2, 1.0
-            low = max(k for k in range(len(index) - 1) if index[k] <= value)
-            return low, (value - index[low]) / (index[low + 1] - index[low])
-
-        (row, across), (column, down) = bracket(self.grid.slews, slew), bracket(self.grid.loads, load)
-        corners = [[self.values[row + i][column + j] for j in (0, 1)] for i in (0, 1)]
-        upper = corners[0][0] + (corners[0][1] - corners[0][0]) * down
-        lower = corners[1][0] + (corners[1][1] - corners[1][0]) * down
-        return upper + (lower - upper) * across
-
-
-@dataclass
 class ArcResult:
     arc: Arc
     delay: Table
@@ -1187,105 +1108,3 @@ def gate_result(gate, corner, area, mine):
     if missing:
         raise CharacteriseError(f"{gate.name}: no event moves {', '.join(missing)}, so it has no capacitance")
     return CellResult(gate, corner, area, arc_list, capacitance, leakage)
-
-
-def known_cells():
-    """The cells of every library, each with its model in GATES or the sequential module."""
-    return [cell for cells in LIBRARIES.values() for cell in cells]
-
-
-def characterise(names, corner, workers, root=None):
-    """The results of each named cell at one corner. The benches of all cells share the workers,
-    the shared history runs of the sequential cells first and then the costliest benches."""
-    from . import sequential
-
-    root = Path(root or BUILD / "char")
-    plans = []
-    for name in names:
-        if name not in known_cells():
-            raise CharacteriseError(f"no model is known for {name}; known cells: {', '.join(known_cells())}")
-        lef = BUILD / "lef" / f"{name}.lef"
-        if not lef.is_file():
-            raise CharacteriseError(f"no LEF at {lef.relative_to(ROOT)}; run `pivotrail build {name}` first")
-        plans.append((name, netlist_path(name), cell_area(name, lef)))
-
-    histories = sequential.Histories()
-    every = []
-    for name, netlist, _ in plans:
-        if name in GATES:
-            every += [(name, bench) for bench in benches(GATES[name], corner, netlist)]
-        else:
-            found = sequential.benches(sequential.CELLS[name], corner, netlist, histories=histories)
-            every += [(name, sequential.HistoryJob(found[0]))] + [(name, bench) for bench in found]
-    order = sorted(range(len(every)), key=lambda at: -cost(every[at][1]))
-    figures = dict(zip(order, run_all([every[at][1] for at in order], workers, root / corner.name)))
-
-    results = []
-    for name, _, area in plans:
-        mine = [(bench, figures[at]) for at, (owner, bench) in enumerate(every)
-                if owner == name and not isinstance(bench, sequential.HistoryJob)]
-        if name in GATES:
-            results.append(gate_result(GATES[name], corner, area, mine))
-        else:
-            results.append(sequential.results_of(sequential.CELLS[name], corner, area, *zip(*mine)))
-    return results
-
-
-def cost(bench):
-    """A bench's rough share of the work, to start the longest first."""
-    if hasattr(bench, "weight"):
-        return bench.weight
-    return len(bench.states) * (len(bench.points) if bench.event else 1)
-
-
-def main(argv=None, prog="python -m pivotrail.characterise"):
-    from . import liberty
-
-    parser = argparse.ArgumentParser(prog=prog, description="Characterise the TDPL and SABL gates and the "
-                                     "sequential cells in ngspice and write one Liberty file per library and corner.")
-    parser.add_argument("cells", nargs="*", help=f"default: {' '.join(known_cells())}")
-    parser.add_argument("--corner", action="append", choices=sorted(CORNERS),
-                        help="repeat for several; default: every corner")
-    # the cores this process may run on, which taskset or a container may hold below os.cpu_count()
-    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
-    parser.add_argument("--out", default=str(BUILD / "lib"))
-    args = parser.parse_args(argv)
-    if args.workers < 1:
-        parser.error("--workers must be 1 or more")
-
-    command = " ".join([prog, shlex.join(sys.argv[1:] if argv is None else argv)]).strip()
-    names = args.cells or known_cells()
-    try:
-        libraries = {name: library_of(name) for name in names}
-    except CharacteriseError as error:
-        parser.error(str(error))
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    for name in args.corner or list(CORNERS):
-        corner = CORNERS[name]
-        wall, before = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
-        CPU.clear()
-        WALL.clear()
-        try:
-            results = characterise(names, corner, args.workers)
-        except CharacteriseError as error:
-            print(f"{prog}: {corner.name}: {error}", file=sys.stderr)
-            return 1
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        print(f"{corner.name}: {len(results)} cells, {time.time() - wall:.1f} s wall, {cpu:.1f} s ngspice CPU, "
-              f"{args.workers} workers")
-        for library in LIBRARIES:
-            mine = [result for cell, result in zip(names, results) if libraries[cell] == library]
-            if not mine:
-                continue
-            path = out / f"{corner.library_of(library)}.lib"
-            path.write_text(liberty.library_text(mine, corner, command, name=library))
-            print(f"  wrote {path} with {len(mine)} cells")
-        for cell in names:
-            print(f"  {cell}: {CPU[cell]:.1f} s ngspice CPU, {WALL[cell]:.1f} s ngspice wall")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -866,7 +866,7 @@ def deck_main(argv=None, prog="pivotrail energy-deck"):
     return 0
 
 
-def main(argv=None, prog="python -m pivotrail.energy"):
+def main(argv=None, prog="python -m pivotrail.simulation.energy"):
     parser = argparse.ArgumentParser(prog=prog, description="Energy benches of TDPL and SABL cells.")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("post", help="figures of a signoff run, from $SIGNOFF_DIR")

@@ -6,8 +6,11 @@ import shlex
 import sys
 from pathlib import Path
 
-from .characterise import BUILD, CORNERS, GATES, OUTPUTS, PINS, ROOT, CharacteriseError, known_cells, library_of
-from .sequential import CELLS
+from ..simulation.characterise import BUILD, CORNERS, GATES, OUTPUTS, PINS, ROOT
+from ..simulation.libraries import known_cells, library_of
+from ..simulation.sequential import CELLS
+from ..simulation.tables import CharacteriseError
+from . import liberty
 
 # The nominal point is one TDPL input pin and 5 um of wire (2.6 fF), driven by a 60 ps edge, which
 # is about the slew of our own outputs at that load.
@@ -21,8 +24,6 @@ ACTIVE = {("clear", "positive_unate"): "negedge", ("clear", "negative_unate"): "
 
 def path_delays(library, cell, slew=NOMINAL_SLEW, load=NOMINAL_LOAD):
     """{(related pin, output pin): {edge: ns}}, the slowest arc of each edge at the nominal point."""
-    from . import liberty
-
     found = {}
     for edge, kind in ((1, "cell_rise"), (0, "cell_fall")):
         for pin, related, _, table in liberty.tables(library, cell, kind):
@@ -47,8 +48,6 @@ def at_index(index, values, slew):
 
 def timing_checks(library, cell, slew=NOMINAL_SLEW):
     """The specify lines of the cell's recovery, removal and pulse width limits at the nominal slew."""
-    from . import liberty
-
     limits, lines = {}, []
     for pin, related, kind, edge, index, values in liberty.constraints(library, cell):
         limits[pin, related, kind, edge] = at_index(index, values, slew)
@@ -128,8 +127,6 @@ def module_text(model, delays, command, inputs=PINS, outputs=OUTPUTS, kinds=None
 
 def view_text(library, name, command):
     """The Verilog view of one characterised cell."""
-    from . import liberty
-
     model = ROOT / "cells" / name / f"{name}.v"
     if name in GATES:
         gate = GATES[name]
@@ -140,9 +137,7 @@ def view_text(library, name, command):
                        cell.nominal_load)
 
 
-def main(argv=None, prog="python -m pivotrail.verilog"):
-    from . import liberty
-
+def main(argv=None, prog="python -m pivotrail.views.verilog"):
     every = known_cells()
     parser = argparse.ArgumentParser(prog=prog, description="Write Verilog views with specify "
                                      "delays and timing checks from the tt Liberty.")

@@ -271,7 +271,7 @@ def table(rows):
     return "\n".join(lines)
 
 
-def main(argv=None, prog="python -m pivotrail.access"):
+def main(argv=None, prog="python -m pivotrail.layout.access"):
     parser = argparse.ArgumentParser(prog=prog, description="Count the on-grid access points of every signal "
                                      "pin and print the least count over our cells.")
     parser.add_argument("cells", nargs="*", metavar="GDS CELL", help="pairs of a GDS file and a cell name")

@@ -18,14 +18,9 @@ from dataclasses import dataclass, field
 from .characterise import Arc as GateArc
 from .characterise import (
     EVENT_START,
-    LOADS,
     POINTS_FACTOR,
-    SLEWS,
     STEP,
     Bench,
-    CharacteriseError,
-    Grid,
-    Table,
     capacitance_point,
     check_ends,
     control,
@@ -42,6 +37,7 @@ from .characterise import (
     slowest_state,
     when_of,
 )
+from .tables import CONSTRAINT_SLEWS, LOADS, CharacteriseError, Grid, Table
 
 # reltol 1e-3 moved no table entry of the controller by more than 0.7 % (a slew by 1.2 ps) against
 # 1e-4 with 2 ps steps
@@ -56,8 +52,7 @@ STEPS = ((0.006, 7.5e-12), (math.inf, 10e-12))
 # a history only has to settle in each state, which these cells' static nodes do at a coarse step
 HISTORY_TMAX = 100e-12
 
-# Constraint tables are indexed by three of the table slews, since each entry is a bisection.
-CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[2], SLEWS[4])
+
 
 # A search run ends this long after its second edge. A cell still in flight then has failed, and
 # the window is long enough to see an output flip back late after a near miss. Runs with twice the

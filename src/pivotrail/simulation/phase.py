@@ -321,7 +321,7 @@ def supply_from_environment():
     return Path(folder), vdd
 
 
-def main(argv=None, prog="python -m pivotrail.phase"):
+def main(argv=None, prog="python -m pivotrail.simulation.phase"):
     parser = argparse.ArgumentParser(prog=prog, description="Phase-order bench of pvr_phase3_1.")
     commands = parser.add_subparsers(dest="command", required=True)
     writing = commands.add_parser("deck", help="write the bench deck for signoff")

@@ -1,0 +1,1 @@
+"""Layout: the template, stacks, wiring, routing and the views drawn from the GDS."""

@@ -1,0 +1,1 @@
+"""Simulation: the benches, the characteriser and their ngspice runs."""

@@ -1,0 +1,1 @@
+"""Views and reports: Liberty, Verilog with specify delays and the comparison."""
