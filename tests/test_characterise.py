@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -96,9 +97,9 @@ def table_names():
 
 def test_good_log_is_read():
     found = char.parse_values((CASES / "char-table-good.txt").read_text(), table_names())
-    assert found["d_0_y_0"] == pytest.approx(2.219738e-10)
-    assert found["q_0_0"] == pytest.approx(-8.71729e-15)
-    assert found["tend_0"] == pytest.approx(1.005667e-09)
+    assert found["d_0_y_0"] == pytest.approx(2.219738e-10, rel=1e-6, abs=0)
+    assert found["q_0_0"] == pytest.approx(-8.71729e-15, rel=1e-6, abs=0)
+    assert found["tend_0"] == pytest.approx(1.005667e-09, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -174,6 +175,18 @@ def test_tables_keep_the_slowest_state(order):
     assert all(value == pytest.approx(slow) for row in result.delay.values for value in row)
     transition = 0.07 if order[0] > order[1] else 0.09
     assert all(value == pytest.approx(transition) for row in result.transition.values for value in row)
+
+
+# pin capacitance
+
+def test_pin_charge_is_the_mean_of_the_magnitudes():
+    bench = SimpleNamespace(points=[(0.06, 0.001)], states=[None, None])
+    found = {"c_0_0": -2e-15, "c_1_0": -4e-15}
+    assert char.pin_charge(bench, found, 0.06, 0.001) * 1e15 == pytest.approx(3.0)
+
+
+def test_capacitance_is_taken_at_the_slew_nearest_50_ps():
+    assert char.capacitance_point(Grid()) == (0.06, 0.001)
 
 
 # decks

@@ -169,6 +169,14 @@ def test_energy_ratio_at_one_and_a_half(tmp_path, capsys, tdpl, missed):
     assert status == (1 if missed else 0)
 
 
+def test_ratio_exactly_at_its_bound_is_no_miss():
+    table = {corner: {gate: {"ned_ratio": compare.NED_BOUND, "ned_unequal_ratio": 1.0,
+                             "energy_ratio": compare.ENERGY_BOUND}
+                      for gate in compare.GATES}
+             for corner in compare.CORNERS}
+    assert compare.misses(table) == []
+
+
 def test_ratio_near_the_bound_prints_apart_from_it(tmp_path, capsys):
     path = edited(tmp_path, CORE, {("inv_spread", "tt"): 8.0008, ("inv_spread_stretch", "tt"): 8.0008})
     run(tmp_path, core=path)

@@ -138,6 +138,12 @@ def test_ned_route_difference_at_bound():
     assert figures["ned_route_diff_pts"] > NED_ROUTE_DIFF_MAX
 
 
+def test_ned_route_difference_counts_a_higher_numpy_ned():
+    # NED 10 % by .measure against 10.05 % by numpy
+    figures = result([100.0, 90.0], [100.0, 89.95]).figures()
+    assert figures["ned_route_diff_pts"] == pytest.approx(0.05, rel=1e-9)
+
+
 def test_figures_come_from_the_measure_route():
     figures = result([10e-15, 12e-15, 11e-15, 9e-15], [10e-15] * 4).figures()
     assert figures["ned_pct"] == pytest.approx(25.0)
@@ -290,6 +296,16 @@ def test_no_delay_without_an_evaluation():
     assert figures["eval_errors"] == 2
 
 
+def test_capacitor_error_counts_a_shortfall():
+    bench = energy.capacitor_bench()
+    known = energy.KNOWN_FF * 1e-15 * VDD ** 2
+    energies = [0.98 * known] * bench.cycles
+    run = Result(bench, VDD, [CopyResult(energy.CAPACITOR, energies, energies, [], [])])
+    figures = run.figures()
+    assert figures["error_pct"] == pytest.approx(2.0, rel=1e-9)
+    assert figures["error_pct"] > CAPACITOR_ERROR_MAX
+
+
 # charges read from logs
 
 def case_bench():
@@ -302,8 +318,8 @@ def test_charges_of_every_copy():
     charges = {copy.name: energy.parse_charges(text, bench, copy) for copy in bench.copies}
     assert list(charges) == COPIES
     assert all(len(values) == 16 for values in charges.values())
-    assert charges["equal"][0] == pytest.approx(-3.66174e-14)
-    assert charges["y_n_heavy"][15] == pytest.approx(-4.87648e-14)
+    assert charges["equal"][0] == pytest.approx(-3.66174e-14, rel=1e-6, abs=0)
+    assert charges["y_n_heavy"][15] == pytest.approx(-4.87648e-14, rel=1e-6, abs=0)
 
 
 def test_log_without_a_copy():
@@ -365,8 +381,8 @@ def test_each_copy_on_its_own_supply():
                              text, re.M)
         assert [int(cycle) for cycle, *_ in windows] == list(range(1, 17))
         for cycle, start, end in windows:
-            assert float(start) == pytest.approx(4e-9 * int(cycle))
-            assert float(end) == pytest.approx(4e-9 * (int(cycle) + 1))
+            assert float(start) == pytest.approx(4e-9 * int(cycle), rel=1e-6, abs=0)
+            assert float(end) == pytest.approx(4e-9 * (int(cycle) + 1), rel=1e-6, abs=0)
     assert len(re.findall(r"^\.measure tran q_", text, re.M)) == 48
     assert re.search(r"^wrdata energy\.dat i\(vequal\) i\(vy_heavy\) i\(vy_n_heavy\) ", text, re.M)
 
@@ -387,7 +403,7 @@ def test_deck_reads_back():
     assert read.subckt == "pvr_tdpl_and2_1" and read.inputs == ["A", "B"]
     assert [(copy.name, copy.loads) for copy in read.copies] == [
         ("equal", (2.6, 2.6)), ("y_heavy", (12.6, 2.6)), ("y_n_heavy", (2.6, 12.6))]
-    assert read.step == pytest.approx(1e-9) and read.tmax == pytest.approx(2e-12)
+    assert read.step == pytest.approx(1e-9, rel=1e-6, abs=0) and read.tmax == pytest.approx(2e-12, rel=1e-6, abs=0)
 
 
 def test_step_reads_back(tmp_path, monkeypatch):
@@ -395,8 +411,8 @@ def test_step_reads_back(tmp_path, monkeypatch):
     out = tmp_path / "energy.sp"
     energy.deck_main(["pvr_tdpl_and2_1", "--step", "0.8", "--heavy", "20", "--out", str(out)])
     bench = energy.read_deck_bench(out.read_text())
-    assert bench.step == pytest.approx(0.8e-9)
-    assert bench.window(1) == pytest.approx((3.2e-9, 6.4e-9))
+    assert bench.step == pytest.approx(0.8e-9, rel=1e-6, abs=0)
+    assert bench.window(1) == pytest.approx((3.2e-9, 6.4e-9), rel=1e-6, abs=0)
     assert bench.copies[2].loads == (2.6, 20.0)
 
 
@@ -504,24 +520,24 @@ def test_sabl_clock_and_inputs():
 
 def test_sabl_windows_and_measure_times():
     bench, text = sabl_deck()
-    assert bench.window(1) == pytest.approx((2e-9, 4e-9))
-    assert bench.evaluate(1) == pytest.approx((3e-9, 4e-9))
+    assert bench.window(1) == pytest.approx((2e-9, 4e-9), rel=1e-6, abs=0)
+    assert bench.evaluate(1) == pytest.approx((3e-9, 4e-9), rel=1e-6, abs=0)
     for copy in COPIES:
         windows = re.findall(rf"^\.measure tran q_{copy}_(\d+) integ i\(v{copy}\) from=(\S+) to=(\S+)$",
                              text, re.M)
         assert [int(cycle) for cycle, *_ in windows] == list(range(1, 17))
         for cycle, start, end in windows:
-            assert float(start) == pytest.approx(2e-9 * int(cycle))
-            assert float(end) == pytest.approx(2e-9 * (int(cycle) + 1))
+            assert float(start) == pytest.approx(2e-9 * int(cycle), rel=1e-6, abs=0)
+            assert float(end) == pytest.approx(2e-9 * (int(cycle) + 1), rel=1e-6, abs=0)
 
     # CLK starts to fall at the level measure, and the peak covers evaluate
     for cycle in (1, 16):
         level = re.search(rf"^\.measure tran lvl_equal_y_{cycle} find v\(equal_y\) at=(\S+)$", text, re.M)
         peak = re.search(rf"^\.measure tran peak_equal_y_n_{cycle} max v\(equal_y_n\) "
                          rf"from=(\S+) to=(\S+)$", text, re.M)
-        assert float(level.group(1)) == pytest.approx((2 * cycle + 2) * 1e-9)
+        assert float(level.group(1)) == pytest.approx((2 * cycle + 2) * 1e-9, rel=1e-6, abs=0)
         assert [float(time) for time in peak.groups()] == pytest.approx([(2 * cycle + 1) * 1e-9,
-                                                                         (2 * cycle + 2) * 1e-9])
+                                                                         (2 * cycle + 2) * 1e-9], rel=1e-6, abs=0)
     assert re.search(r"^wrdata energy\.dat i\(vequal\) i\(vy_heavy\) i\(vy_n_heavy\) v\(clk\) v\(a\) ",
                      text, re.M)
     assert "v(eval)" not in text
@@ -531,7 +547,7 @@ def test_sabl_deck_reads_back():
     bench, text = sabl_deck(step=0.8e-9)
     read = energy.read_deck_bench(text)
     assert read.style is protocol.SABL and read.subckt == "pvr_sabl_and2_1"
-    assert read.step == pytest.approx(0.8e-9) and read.cycles == bench.cycles == 16
+    assert read.step == pytest.approx(0.8e-9, rel=1e-6, abs=0) and read.cycles == bench.cycles == 16
     assert read.values == bench.values and read.ports == bench.ports
     assert [copy.loads for copy in read.copies] == [copy.loads for copy in bench.copies]
     assert read.window(16) == pytest.approx(bench.window(16))
@@ -1108,7 +1124,7 @@ def test_fa_deck_reads_back():
     bench, text = fa_deck(step=1.8e-9)
     read = energy.read_deck_bench(text)
     assert read.subckt == FA and read.pairs == ("S", "CO") and read.cycles == 64
-    assert read.step == pytest.approx(1.8e-9) and read.values == bench.values
+    assert read.step == pytest.approx(1.8e-9, rel=1e-6, abs=0) and read.values == bench.values
     assert [copy.loads for copy in read.copies] == [copy.loads for copy in bench.copies]
 
 
@@ -1280,19 +1296,19 @@ def test_committed_fa_deck_is_current(tmp_path, monkeypatch):
     command = f"pivotrail energy-deck {FA} --out benches/energy_fa.sp {' '.join(FA_STEPS)}"
     assert committed[1] == f"* Generated by `{command}`, do not edit by hand."
     read = energy.read_deck_bench("\n".join(committed))
-    assert (read.step, read.evaluate_step) == pytest.approx((1e-9, 1.8e-9))
+    assert (read.step, read.evaluate_step) == pytest.approx((1e-9, 1.8e-9), rel=1e-6, abs=0)
 
 
 # a longer evaluate step
 
 def test_evaluate_step_windows():
     bench = energy.cell_bench(FA, FA_PORTS, step=1e-9, evaluate_step=1.8e-9)
-    assert bench.lengths == pytest.approx((1e-9, 1.8e-9, 1e-9, 1e-9))
-    assert bench.tstop == pytest.approx(65 * 4.8e-9)
-    assert bench.window(3) == pytest.approx((14.4e-9, 19.2e-9))
-    assert bench.evaluate(3) == pytest.approx((15.4e-9, 17.2e-9))
+    assert bench.lengths == pytest.approx((1e-9, 1.8e-9, 1e-9, 1e-9), rel=1e-6, abs=0)
+    assert bench.tstop == pytest.approx(65 * 4.8e-9, rel=1e-6, abs=0)
+    assert bench.window(3) == pytest.approx((14.4e-9, 19.2e-9), rel=1e-6, abs=0)
+    assert bench.evaluate(3) == pytest.approx((15.4e-9, 17.2e-9), rel=1e-6, abs=0)
     plain = energy.cell_bench(FA, FA_PORTS, step=1e-9)
-    assert plain.evaluate(3) == pytest.approx((13e-9, 14e-9)) and plain.tstop == pytest.approx(65 * 4e-9)
+    assert plain.evaluate(3) == pytest.approx((13e-9, 14e-9), rel=1e-6, abs=0) and plain.tstop == pytest.approx(65 * 4e-9, rel=1e-6, abs=0)
 
 
 def test_evaluate_step_moves_the_controls():
@@ -1302,14 +1318,14 @@ def test_evaluate_step_moves_the_controls():
     # EVAL rises at the start of cycle 1's evaluate and falls at the start of its release
     assert 5.8e-9 in [pytest.approx(time) for time in eval_times]
     assert 8.6e-9 in [pytest.approx(time) for time in eval_times]
-    assert protocol.step_start(5, 1e-9, (1e-9, 1.8e-9, 1e-9, 1e-9)) == pytest.approx(5.8e-9)
-    assert protocol.step_start(5, 1e-9) == pytest.approx(5e-9)
+    assert protocol.step_start(5, 1e-9, (1e-9, 1.8e-9, 1e-9, 1e-9)) == pytest.approx(5.8e-9, rel=1e-6, abs=0)
+    assert protocol.step_start(5, 1e-9) == pytest.approx(5e-9, rel=1e-6, abs=0)
 
 
 def test_evaluate_step_reads_back():
     _, text = fa_deck(step=1e-9, evaluate_step=1.8e-9)
     read = energy.read_deck_bench(text)
-    assert (read.step, read.evaluate_step) == pytest.approx((1e-9, 1.8e-9))
+    assert (read.step, read.evaluate_step) == pytest.approx((1e-9, 1.8e-9), rel=1e-6, abs=0)
     assert energy.read_deck_bench(fa_deck(step=1e-9)[1]).evaluate_step is None
 
 

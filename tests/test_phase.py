@@ -91,6 +91,10 @@ def test_logic_levels(share, value):
     assert phase.level(share * VDD, VDD) == value
 
 
+def test_level_exactly_at_ninety_percent_is_unsettled():
+    assert phase.level(0.9 * VDD, VDD) is None
+
+
 # clean runs
 
 def test_clean_sequence_passes():
@@ -167,12 +171,34 @@ def test_edge_before_the_first_clock_is_counted():
     assert result.order_errors == 1 and len(result.early) == 2
 
 
+def test_edge_on_the_first_clock_is_early():
+    # DISCHARGE follows CLK through its first rising edge, so both cross 50 % at the same time,
+    # and drops back to 0 after RAMP
+    data = waveform(gray_moves())
+    first = data["time"] < phase.FIRST_EDGE + phase.CLOCK_EDGE / 2 + RAMP
+    data["v(discharge)"][first] = data["v(clk)"][first]
+    result = analyse(data, VDD)
+    assert [move[0] for move in result.early] == [result.steps[0].clock]
+    assert result.order_errors == 2
+
+
 @pytest.mark.parametrize("share, errors", [(0.099, 0), (0.101, 1)])
 def test_runt_on_the_still_output(share, errors):
     # a pulse on EVAL in the step where DISCHARGE rises, just under and just over 10 %
     at = phase.FIRST_EDGE + PERIOD + 1.5e-9
     data = waveform(gray_moves(), extra=[("eval", at, -share * VDD)])
     assert analyse(data, VDD).order_errors == errors
+
+
+def test_still_output_is_checked_on_the_clock_sample():
+    # CLK crosses 50 % exactly on one sample, where DISCHARGE dips to -0.2 V for that sample only
+    data = waveform(gray_moves())
+    sample = int(np.argmin(np.abs(data["time"] - (phase.FIRST_EDGE + phase.CLOCK_EDGE / 2))))
+    data["v(clk)"][sample] = VDD / 2
+    data["v(discharge)"][sample] = -0.2
+    result = analyse(data, VDD)
+    assert result.steps[0].clock == data["time"][sample]
+    assert result.order_errors == 1
 
 
 def test_unsettled_output_is_counted():

@@ -164,7 +164,7 @@ def test_clear_arc_keeps_the_slowest_state(order):
 
 def test_search_log_is_read():
     found = bench(PHASE3, "pulse_clk_high").read((CASES / "seq-search-good.txt").read_text())
-    assert found["w_2_3"] == pytest.approx(2.352e-10) and found["runs"] == 23
+    assert found["w_2_3"] == pytest.approx(2.352e-10, rel=1e-6, abs=0) and found["runs"] == 23
 
 
 @pytest.mark.parametrize("case, message", [
