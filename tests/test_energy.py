@@ -1020,6 +1020,16 @@ def test_capacitor_post(tmp_path, monkeypatch, capsys):
     assert float(printed["e_mean_fj"]) == pytest.approx(10 * 1.2 ** 2, rel=0.01)
 
 
+def test_inverter_deck_runs_to_its_end_at_4_ns_steps(tmp_path):
+    netlist = ROOT / "build" / "extracted" / "pvr_tdpl_inv_1.spice"
+    assert netlist.is_file(), "run `signoff extract signoff/core.toml pvr_tdpl_inv_1` first"
+    run = energy.simulate(tmp_path, netlist, "pvr_tdpl_inv_1", "mos_tt", step=4e-9)
+    figures = run.figures()
+    assert run.bench.tstop == pytest.approx(80e-9, rel=1e-9, abs=0)
+    assert figures["eval_errors"] == 0
+    assert 0 < figures["ned_pct"] < 3
+
+
 @pytest.mark.slow
 def test_wrong_rail_counts_errors(tmp_path):
     # a 20 ps step keeps the run short; the exchanged rails show at any step
@@ -1338,18 +1348,11 @@ def test_evaluate_window_that_does_not_fit_fails():
         energy.read_deck_bench(garbled)
 
 
-# ngspice stopped at 482 ns with a 2 ps maximum step, once the time axis passed 2**-21 s
+# ngspice stopped at 482 ns with a 2 ps maximum step, once the time axis passed 2**-21 s, until
+# the deck set its own minbreak
 
-@pytest.mark.parametrize("step, tmax, fits", [
-    (1.83e-9, 2e-12, True),
-    (1.84e-9, 2e-12, False),
-    (2e-9, 2e-12, False),
-    (2e-9, 4e-12, True),
-])
-def test_transient_within_ngspice_time_axis(step, tmax, fits):
-    bench = energy.cell_bench(FA, FA_PORTS, step=step, tmax=tmax)
-    if fits:
-        energy.signoff_deck(bench, "test")
-    else:
-        with pytest.raises(EnergyError, match="too long for ngspice"):
-            energy.signoff_deck(bench, "test")
+@pytest.mark.parametrize("step, tmax, minbreak", [(1e-9, 2e-12, "1e-16"), (2e-9, 2e-12, "1e-16"),
+                                                  (4e-9, 1e-12, "5e-17")])
+def test_deck_sets_minbreak_from_the_maximum_step(step, tmax, minbreak):
+    text = energy.signoff_deck(energy.cell_bench(FA, FA_PORTS, step=step, tmax=tmax), "test")
+    assert re.search(rf"^\.options minbreak={minbreak}\n\.tran ", text, re.M)

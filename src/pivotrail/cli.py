@@ -10,7 +10,7 @@ from .layout import generator, template
 ROOT = generator.ROOT
 BUILD = ROOT / "build"
 
-HANDED_ON = ("access", "placement", "protocol", "energy-deck", "characterise", "specify", "compare")
+HANDED_ON = ("access", "placement", "protocol", "energy-deck", "characterise", "specify", "compare", "steps")
 
 
 def cell_names():
@@ -69,6 +69,8 @@ def main(argv=None):
     specifying.add_argument("rest", nargs=argparse.REMAINDER)
     comparing = commands.add_parser("compare", help="doc/comparison.rst from the energy values of the sign-off runs")
     comparing.add_argument("rest", nargs=argparse.REMAINDER)
+    stepping = commands.add_parser("steps", help="energy benches of the gates at several step lengths")
+    stepping.add_argument("rest", nargs=argparse.REMAINDER)
     walking = commands.add_parser("vectors", help="the sign-off [[cell]] entries that walk each cell's protocol")
     walking.add_argument("cells", nargs="*", help="default: every characterised cell")
 
@@ -108,6 +110,9 @@ def main(argv=None):
     elif arguments.command == "compare":
         from .views import compare
         return compare.main(arguments.rest, prog="pivotrail compare")
+    elif arguments.command == "steps":
+        from .simulation import steps
+        return steps.main(arguments.rest, prog="pivotrail steps")
     elif arguments.command == "vectors":
         from .simulation import characterise
         unknown = [name for name in arguments.cells if name not in characterise.GATES]

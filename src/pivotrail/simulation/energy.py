@@ -31,8 +31,8 @@ STEP = 1e-9
 EDGE = 50e-12
 TMAX = 2e-12
 
-# ngspice's breakpoint tolerance, ten times its least time step, per second of maximum step
-BREAK_TOLERANCE = 1e-10
+# ngspice's least distance between two breakpoints that it keeps apart, per second of maximum step
+MIN_BREAK = 5e-5
 
 # one TDPL input pin and 5 um of wire
 LOAD_FF = 2.6
@@ -320,25 +320,18 @@ def capacitor_lines(bench):
     ]
 
 
-def check_time_axis(bench):
-    """Refuse a transient that runs on to where ngspice can no longer place its time points.
-
-    Doubles near the stop time lie math.ulp(tstop) apart. ngspice-45 stopped with "timestep too
-    small" at the first EVAL edge past 2**-21 s (477 ns), where that spacing is half its breakpoint
-    tolerance at a 2 ps maximum step, and did so for the adder and the AND gate alike. Runs that
-    stopped with a spacing of a quarter of the tolerance went through."""
-    spacing, tolerance = math.ulp(bench.tstop), BREAK_TOLERANCE * bench.tmax
-    if not spacing < tolerance / 2:
-        raise EnergyError(f"a transient of {bench.tstop * 1e9:.6g} ns at a maximum step of "
-                          f"{bench.tmax * 1e12:g} ps is too long for ngspice: time points near its end "
-                          f"are {spacing:.3g} s apart, and its breakpoint tolerance is {tolerance:.3g} s")
-
-
 def body_lines(bench):
     """Everything of a deck below its title, models and cell netlist."""
-    check_time_axis(bench)
     lines = cell_lines(bench) if bench.subckt else capacitor_lines(bench)
-    lines += ["", f".tran {bench.tmax:.6g} {bench.tstop:.9g} 0 {bench.tmax:.6g}"]
+
+    # Two PWL sources can ask for one corner at times an ulp apart. ngspice-45 keeps both when they
+    # lie more than minbreak apart, and its default (1e-10 of the maximum step) is under two ulps
+    # past 2**-21 s at a 2 ps step. It then steps a tenth of the gap, below its least time step, and
+    # stops with "timestep too small". 5e-5 of the maximum step is its default in builds without
+    # XSPICE and still far below any edge of the bench.
+    lines += ["", "* breakpoints closer than this are merged; ngspice's own value is too small past 2**-21 s",
+              f".options minbreak={MIN_BREAK * bench.tmax:.3g}",
+              f".tran {bench.tmax:.6g} {bench.tstop:.9g} 0 {bench.tmax:.6g}"]
 
     count = COUNT_WORDS[bench.style.steps]
     if bench.subckt:
