@@ -326,6 +326,44 @@ Findings of later work
        section.
      - fixed
 
+   * - R26
+     - Energy decks at steps longer than 1 ns stopped in ngspice with "timestep too small": the
+       adder's deck past 477 ns at 2 ns steps, and a bench outside the project after 258 and
+       276 ns at 1.5 ns steps. The AND gate's deck with its sequence repeated to 520 ns stopped
+       at 482 ns with a 2 ps maximum step and at 256 ns with 1 ps, with trapezoid and Gear
+       integration alike, and also with 1 Tohm from every inner node of the gate to VSS, so no
+       floating node is the cause. Two PWL sources ask for one corner at times about an ulp
+       apart, and ngspice-45 keeps both breakpoints when they lie more than its minbreak apart.
+       Its default (1e-10 of the maximum step, 2e-22 s at 2 ps) is less than two ulps of the
+       time axis past 2**-21 s (476.8 ns) at 2 ps, or 2**-22 s at 1 ps. It then takes a tenth
+       of the gap as its next step, which is below its least step.
+     - medium
+     - Every energy deck sets ``.options minbreak`` to 5e-5 of its maximum step (1e-16 s at
+       2 ps), ngspice's own default in builds without XSPICE, which is far below any edge of the
+       bench. The earlier guard in the deck writer, which refused such long decks, is gone. The
+       fix leaves the 16-cycle AND bench's data byte-identical at tt and ss.
+     - ``test_deck_sets_minbreak_from_the_maximum_step`` and
+       ``test_inverter_deck_runs_to_its_end_at_4_ns_steps`` in ``tests/test_energy.py``;
+       ``runs/energy-steps.md``, where every TDPL and SABL gate's deck runs to its end at 1, 2
+       and 4 ns steps at tt and ss. The AND gate's deck repeated to 1040 ns at 4 ns steps ran to
+       its end at tt and ss with the fix (NED 1.73 % and 1.80 %), and so did the adder's
+       schematic deck at 2 ns steps (520 ns).
+     - fixed
+   * - R27
+     - Forty small faults drawn at random in the measurement code left eight uncaught by the
+       unit tests, and four of those change a printed figure with ordinary inputs. The eight
+       touch the magnitude of a pin charge, the capacitance point, the equal copy's route
+       difference, the capacitor error's sign, a ratio exactly at its bound, and three edge
+       cases of the phase analysis.
+       Several tests also compared femtocoulombs and nanoseconds with ``pytest.approx`` at its
+       default absolute tolerance of 1e-12, which passes any such value.
+     - medium
+     - A test for each of the eight cases, each tried once against its fault in a copy of the
+       code, and relative tolerances on every comparison of a value below 1e-9.
+     - ``tests/test_characterise.py``, ``tests/test_energy.py``, ``tests/test_compare.py``,
+       ``tests/test_phase.py``.
+     - fixed
+
 Cases of the second review
 --------------------------
 
