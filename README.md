@@ -56,6 +56,10 @@ a CI log. `make clean` removes
 On a fresh machine, `bash .ci/run` installs the Debian packages it needs, prints the versions of
 the tools and then runs `make test`. CI runs exactly this.
 
+Some reports in `runs/` take longer than CI allows and are made by hand after a build, for
+example `make runs/energy-steps.md`, which runs the energy bench of every TDPL and SABL gate at
+1, 2 and 4 ns steps at tt and ss (about 25 core-minutes).
+
 Only a last line `SIGNOFF PASS` from `signoff run` means the library is signed off.
 `SIGNOFF OPEN` means that some items are not met yet, and every failing item is listed in
 `signoff/pending`. Note that `SIGNOFF OPEN` exits with status 0, so CI passes with open items.
