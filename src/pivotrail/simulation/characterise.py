@@ -204,6 +204,7 @@ class Gate:
     inputs: tuple = ("A", "B")
     clock: str = None
     outputs: tuple = OUTPUTS
+    grid: Grid = None
 
     @property
     def rails(self):
@@ -1075,8 +1076,8 @@ def netlist_path(name):
 
 
 def benches(gate, corner, netlist, grid=None):
-    """The event benches of a cell, then its leakage bench."""
-    grid = grid or Grid()
+    """The event benches of a cell, then its leakage bench, on its own grid where it has one."""
+    grid = grid or gate.grid or Grid()
     steps = sequence(gate)
     events = {}
     for arc in arcs(gate, steps):

@@ -128,14 +128,14 @@ def cell_group(result, grid):
                 ("timing_type", "combinational"),
                 ("when", EscapedString(arc.when)),
             ], [
-                table(delay, DELAY_TEMPLATE, found.delay.values, grid),
-                table(transition, DELAY_TEMPLATE, found.transition.values, grid),
+                table(delay, DELAY_TEMPLATE, found.delay.values, found.delay.grid),
+                table(transition, DELAY_TEMPLATE, found.transition.values, found.transition.grid),
             ]))
             power.append(group("internal_power", [], [
                 ("related_pin", EscapedString(arc.related)),
                 ("when", EscapedString(arc.when)),
                 ("related_pg_pin", "VDD"),
-            ], [table(energy, ENERGY_TEMPLATE, found.energy.values, grid)]))
+            ], [table(energy, ENERGY_TEMPLATE, found.energy.values, found.energy.grid)]))
         pins.append(group("pin", [pin], [
             ("direction", "output"),
             ("function", EscapedString(result.gate.functions[pin])),
